@@ -1,0 +1,56 @@
+# irradcell: every job of the project. Output goes to build/ (git-ignored).
+SHELL    := /bin/bash
+ROOT     := $(abspath .)
+BUILD    ?= $(ROOT)/build
+export TCLLIBPATH := $(ROOT)/tcl
+export BUILD
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLDIR  ?= $(ROOT)/cells
+B        ?= all
+
+.PHONY: all cells signoff test drc lvs pex analysis bench yield faults ringcheck check-env clean
+
+all: cells signoff
+
+check-env:
+	@test -n "$(PDK_ROOT)" || { echo "ERROR: PDK_ROOT is not set"; exit 2; }
+	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || { echo "ERROR: no sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 2; }
+	@for t in magic netgen xschem ngspice tclsh; do command -v $$t >/dev/null || { echo "ERROR: $$t not on PATH"; exit 2; }; done
+
+# Regenerate the committed cells from cells/recipe.tcl.
+cells: check-env
+	@mkdir -p $(BUILD)/log
+	@CELLOUT=$(CELLDIR) IRC_ROOT=$(ROOT) $(MAGIC) $(ROOT)/flow/build_cells.tcl </dev/null >$(BUILD)/log/cells.log 2>&1 \
+	  || { tail -20 $(BUILD)/log/cells.log; exit 1; }
+	@echo "cells regenerated in $(CELLDIR)"
+
+signoff: check-env
+	@tclsh flow/signoff.tcl all $(CELLDIR)
+
+drc: check-env
+	@tclsh flow/signoff.tcl drc $(CELL) $(CELLDIR)
+lvs: check-env
+	@tclsh flow/signoff.tcl lvs $(CELL) $(CELLDIR)
+pex: check-env
+	@tclsh flow/signoff.tcl pex $(CELL) $(CELLDIR)
+
+ringcheck: check-env
+	@tclsh flow/ringcheck.tcl $(CELL) $(CELLDIR)
+
+analysis: check-env
+	@tclsh analysis/run.tcl
+
+bench: check-env
+	@tclsh bench/run.tcl $(B) $(if $(FULL),full,short)
+
+yield: check-env
+	@tclsh bench/yield.tcl $(if $(RUN),-run $(RUN),-n $(or $(N),500))
+
+faults: check-env
+	@tclsh flow/faults.tcl
+
+test: check-env
+	@tclsh tests/run.tcl $(T)
+
+clean:
+	rm -rf $(BUILD)

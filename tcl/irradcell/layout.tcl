@@ -1,0 +1,136 @@
+# Layout helpers (Magic). Geometry is computed as plain lists by each
+# primitive ({layer x1 y1 x2 y2} in um, painted in order; ports as
+# {name layer x1 y1 x2 y2 dir}) and drawn here, so the geometry code runs
+# and is testable in any Tcl.
+
+proc irc::in_magic {} {
+    return [expr {[info commands ::magic::gencell] ne "" || [info commands ::drc] ne ""}]
+}
+
+proc irc::need_magic {cmd} {
+    if {![in_magic]} {
+        error "$cmd: layout needs Magic (run inside magic -dnull -noconsole -rcfile .../sky130A.magicrc)"
+    }
+}
+
+# Layer names for the two device polarities.
+proc irc::layers {type} {
+    if {$type eq "n"} {
+        return {diff ndiff dcont ndiffc tap psubdiff tapc psubdiffcont well {}}
+    }
+    return {diff pdiff dcont pdiffc tap nsubdiff tapc nsubdiffcont well nwell}
+}
+
+# Start a fresh, empty cell under a scratch name (never read from disk).
+proc irc::lay_begin {} {
+    variable scratch_count
+    if {![info exists scratch_count]} { set scratch_count 0 }
+    set tmp __irc_scratch_[pid]_[incr scratch_count]
+    magic::load $tmp -silent
+    magic::snap internal
+    magic::box values 0 0 0 0
+    return $tmp
+}
+
+# Magic internal units: 0.005 um (magscale 1 2 on a 0.01 um lambda).
+proc irc::iu {x} { return [expr {round($x / 0.005)}] }
+
+proc irc::lay_box {x1 y1 x2 y2} {
+    magic::box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+}
+
+proc irc::lay_rect {layer x1 y1 x2 y2} {
+    lay_box $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+proc irc::lay_draw {rects} {
+    foreach r $rects {
+        lassign $r layer x1 y1 x2 y2
+        if {$layer eq ""} { continue }
+        lay_rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+proc irc::lay_ports {ports} {
+    set i 0
+    foreach p $ports {
+        lassign $p name layer x1 y1 x2 y2 dir use
+        lay_box $x1 $y1 $x2 $y2
+        magic::label $name c $layer
+        magic::port make [incr i]
+        set class [dict get {in input out output inout bidirectional} $dir]
+        magic::port class $class
+        if {$use ne ""} { magic::port use $use }
+    }
+}
+
+# Place an instance of CELL with its lower-left bbox corner at (x, y) um.
+proc irc::lay_place {cell inst x y} {
+    lay_box $x $y $x $y
+    magic::getcell $cell child 0 0
+    magic::identify $inst
+}
+
+# Rename the scratch cell to NAME and save it into the staging folder.
+proc irc::lay_save {tmp name stage} {
+    if {[lsearch -exact [magic::cellname list allcells] $name] >= 0} {
+        magic::cellname delete $name
+    }
+    magic::cellname rename $tmp $name
+    magic::select top cell
+    magic::property FIXED_BBOX [magic::box values]
+    set here [pwd]
+    cd $stage
+    set rc [catch {magic::save $name} err]
+    cd $here
+    if {$rc} { error "irc: saving $name failed: $err" }
+}
+
+proc irc::lay_abort {tmp} {
+    if {$tmp ne "" && [lsearch -exact [magic::cellname list allcells] $tmp] >= 0} {
+        catch {magic::load __irc_void -silent}
+        catch {magic::cellname delete $tmp}
+    }
+}
+
+# Bounding box of a rect list.
+proc irc::bbox_of {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r l a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# A contacted diffusion column: contact, li, mcon and a metal1 strip that runs
+# from y1m to y2m (which must cover the diffusion span 0..wf).
+proc irc::contact_column {dcont cx wf y1m y2m} {
+    set c [r cont]
+    set in [r cont_inset]
+    set le [r li_ext]
+    set ms [r m1_side]
+    return [list \
+        [list $dcont $cx $in [expr {$cx + $c}] [expr {$wf - $in}]] \
+        [list locali $cx [expr {$in - $le}] [expr {$cx + $c}] [expr {$wf - $in + $le}]] \
+        [list viali $cx $in [expr {$cx + $c}] [expr {$wf - $in}]] \
+        [list metal1 [expr {$cx - $ms}] $y1m [expr {$cx + $c + $ms}] $y2m]]
+}
+
+# A contacted tap strip from x1 to x2 with its metal1 centre at yc.
+# Returns rects; the metal1 bus is y (yc-0.115 .. yc+0.115) wide 0.23 um.
+proc irc::tap_strip {type x1 x2 yc} {
+    set L [layers $type]
+    set c [r cont]
+    set h [expr {$c / 2.0}]
+    set ce [expr {$x1 + 0.12}]
+    set cx2 [expr {$x2 - 0.12}]
+    return [list \
+        [list [dict get $L tap] $x1 [expr {$yc - $h - 0.08}] $x2 [expr {$yc + $h + 0.08}]] \
+        [list [dict get $L tapc] $ce [expr {$yc - $h}] $cx2 [expr {$yc + $h}]] \
+        [list locali [expr {$ce - 0.08}] [expr {$yc - $h}] [expr {$cx2 + 0.08}] [expr {$yc + $h}]] \
+        [list viali $ce [expr {$yc - $h}] $cx2 [expr {$yc + $h}]] \
+        [list metal1 [expr {$ce - 0.06}] [expr {$yc - $h - 0.03}] [expr {$cx2 + 0.06}] [expr {$yc + $h + 0.03}]]]
+}

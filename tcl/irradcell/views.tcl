@@ -1,0 +1,190 @@
+# View writers shared by every primitive: one writer per view type.
+#
+# A primitive describes its circuit once, as a dict:
+#   name     cell name
+#   pins     list of {PIN dir}, dir in|out|inout, in .subckt order
+#   devices  list of device dicts:
+#     {kind mos inst MA dev nfet_01v8_lvt d N1 g N2 s N3 b N4 W 2 L 1 nf 1 m 1}
+#     {kind sub inst X1 cell mnp pins {D G S B} nets {n1 n2 n3 n4}}
+# and the writers below turn it into NAME.spice, NAME.sym and NAME.sch.
+# W is the total width of a device (all fingers), as netgen and xschem see it.
+# Files are written into a staging folder and renamed at the end, so a call
+# that fails leaves nothing half-written (irc::stage_*).
+
+namespace eval irc {
+    variable stage_count 0
+}
+
+# ---------------------------------------------------------------- staging
+proc irc::stage_begin {dir} {
+    variable stage_count
+    file mkdir $dir
+    set s [file join $dir .irc_stage_[pid]_[incr stage_count]]
+    file delete -force $s
+    file mkdir $s
+    return $s
+}
+
+proc irc::stage_commit {stage dir} {
+    foreach f [glob -nocomplain -directory $stage *] {
+        file rename -force $f [file join $dir [file tail $f]]
+    }
+    file delete -force $stage
+}
+
+proc irc::stage_abort {stage} {
+    if {$stage ne "" && [file isdirectory $stage]} { file delete -force $stage }
+}
+
+proc irc::writefile {path text} {
+    set fh [open $path w]
+    fconfigure $fh -translation lf
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# ---------------------------------------------------------------- SPICE
+proc irc::spice_mos_line {d} {
+    set pre sky130_fd_pr__
+    return [format "X%s %s %s %s %s %s%s L=%s W=%s nf=%s m=%s" \
+        [dict get $d inst] [dict get $d d] [dict get $d g] [dict get $d s] \
+        [dict get $d b] $pre [dict get $d dev] [um [dict get $d L]] \
+        [um [dict get $d W]] [dict get $d nf] [dict get $d m]]
+}
+
+proc irc::spice_text {ckt} {
+    set pins {}
+    foreach p [dict get $ckt pins] { lappend pins [lindex $p 0] }
+    set out "* [dict get $ckt name]: written by irradcell $irc::version\n"
+    append out "* W is the total device width (all fingers); nf fingers of W/nf each\n"
+    append out ".subckt [dict get $ckt name] [join $pins { }]\n"
+    foreach d [dict get $ckt devices] {
+        switch [dict get $d kind] {
+            mos { append out [spice_mos_line $d] "\n" }
+            sub {
+                append out "[dict get $d inst] [join [dict get $d nets] { }] [dict get $d cell]\n"
+            }
+        }
+    }
+    append out ".ends [dict get $ckt name]\n"
+    return $out
+}
+
+proc irc::write_spice {path ckt} {
+    writefile $path [spice_text $ckt]
+}
+
+# ---------------------------------------------------------------- symbols
+# Pin placement of our own symbols: inputs on the left, the rest on the right,
+# 20 units apart; returns a dict pin -> {x y side}.
+proc irc::sym_pinpos {pins} {
+    set left {}; set right {}
+    foreach p $pins {
+        lassign $p name dir
+        if {$dir eq "in"} { lappend left $name } else { lappend right $name }
+    }
+    set n [expr {max([llength $left], [llength $right])}]
+    set pos [dict create]
+    set y0 [expr {-10 * ($n - 1)}]
+    set i 0
+    foreach name $left  { dict set pos $name [list -80 [expr {$y0 + 20*$i}] L]; incr i }
+    set i 0
+    foreach name $right { dict set pos $name [list 80 [expr {$y0 + 20*$i}] R]; incr i }
+    return [list $pos $n]
+}
+
+proc irc::sym_text {ckt} {
+    lassign [sym_pinpos [dict get $ckt pins]] pos n
+    set h [expr {10 * $n + 10}]
+    set out "v {xschem version=3.4.5 file_version=1.2}\nG {}\n"
+    append out "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
+    append out "template=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
+    append out "B 4 -60 -$h 60 $h {}\n"
+    foreach p [dict get $ckt pins] {
+        lassign $p name dir
+        lassign [dict get $pos $name] x y side
+        set x1 [expr {$x - 2.5}]; set x2 [expr {$x + 2.5}]
+        append out "B 5 $x1 [expr {$y - 2.5}] $x2 [expr {$y + 2.5}] {name=$name dir=$dir}\n"
+        if {$side eq "L"} {
+            append out "L 4 -80 $y -60 $y {}\n"
+            append out "T {$name} -55 [expr {$y - 6}] 0 0 0.2 0.2 {}\n"
+        } else {
+            append out "L 4 60 $y 80 $y {}\n"
+            append out "T {$name} 55 [expr {$y - 6}] 0 1 0.2 0.2 {}\n"
+        }
+    }
+    append out "T {@symname} 0 [expr {-$h - 20}] 0 0 0.25 0.25 {hcenter=true}\n"
+    append out "T {@name} 0 [expr {$h + 5}] 0 0 0.2 0.2 {hcenter=true}\n"
+    return $out
+}
+
+proc irc::write_sym {path ckt} {
+    writefile $path [sym_text $ckt]
+}
+
+# ---------------------------------------------------------------- schematics
+# Pin points of the kit's sky130_fd_pr MOS symbols.
+proc irc::kit_pinpos {type} {
+    if {$type eq "n"} {
+        return {d {20 -30} g {-20 0} s {20 30} b {20 0}}
+    }
+    return {d {20 30} g {-20 0} s {20 -30} b {20 0}}
+}
+
+proc irc::sch_text {ckt} {
+    set out "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    set lab 0
+    set x 0
+    foreach d [dict get $ckt devices] {
+        switch [dict get $d kind] {
+            mos {
+                set dev [dict get $d dev]
+                set props [format "name=%s L=%s W=%s nf=%s mult=%s model=%s spiceprefix=X" \
+                    [dict get $d inst] [um [dict get $d L]] [um [dict get $d W]] \
+                    [dict get $d nf] [dict get $d m] $dev]
+                append out "C {sky130_fd_pr/[devinfo $dev sym]} $x 0 0 0 {$props}\n"
+                foreach {pin xy} [kit_pinpos [devinfo $dev type]] {
+                    lassign $xy px py
+                    append out "C {lab_pin.sym} [expr {$x + $px}] $py 0 [expr {$px < 0 ? 0 : 1}] {name=l[incr lab] sig_type=std_logic lab=[dict get $d $pin]}\n"
+                }
+                incr x 160
+            }
+            sub {
+                set cell [dict get $d cell]
+                set cpins [dict get $d pins]
+                set cpp {}
+                foreach p $cpins { lappend cpp [list $p inout] }
+                # pin directions matter for placement: read them from the cell's circuit
+                if {[dict exists $d pindirs]} { set cpp [dict get $d pindirs] }
+                lassign [sym_pinpos $cpp] pos
+                set x [expr {$x + 100}]
+                append out "C {$cell.sym} $x 0 0 0 {name=[dict get $d inst]}\n"
+                foreach p $cpins net [dict get $d nets] {
+                    lassign [dict get $pos $p] px py side
+                    append out "C {lab_pin.sym} [expr {$x + $px}] $py 0 [expr {$side eq {L} ? 0 : 1}] {name=l[incr lab] sig_type=std_logic lab=$net}\n"
+                }
+                incr x 260
+            }
+        }
+    }
+    set y 200
+    foreach p [dict get $ckt pins] {
+        lassign $p name dir
+        set sym [dict get {in ipin.sym out opin.sym inout iopin.sym} $dir]
+        append out "C {$sym} -200 $y 0 0 {name=p[incr lab] lab=$name}\n"
+        incr y 40
+    }
+    return $out
+}
+
+proc irc::write_sch {path ckt} {
+    writefile $path [sch_text $ckt]
+}
+
+# Write the three text views of a circuit into a staging folder.
+proc irc::write_textviews {stage ckt} {
+    set n [dict get $ckt name]
+    write_spice [file join $stage $n.spice] $ckt
+    write_sym   [file join $stage $n.sym] $ckt
+    write_sch   [file join $stage $n.sch] $ckt
+}

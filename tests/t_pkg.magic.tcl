@@ -1,0 +1,8 @@
+# The brief's session starts with package require irradcell inside Magic.
+source [file join [file dirname [info script]] lib.tcl]
+set v ""
+catch {set v [package require irradcell]} err
+check pkg_require_in_magic [expr {$v eq "0.1"}] "got '$v' / $err"
+check pkg_namespace [expr {[info commands ::irc::pair] ne ""}]
+check pkg_in_magic_detected [irc::in_magic]
+tdone
