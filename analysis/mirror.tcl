@@ -111,7 +111,7 @@ proc mir::analyse {outs} {
         }}
         set res(worstratio,$k) $wr; set res(worstshift,$k) $ws; set res(worstshiftc,$k) $wsc; set res(vgmax,$k) $vgm
         foreach s {tt ss} {
-            lassign [mir::stats $res(mcv,$s,$k)] mu sg w
+            lassign [mir::stats $res(mcv,$s,$k)] mu sg wst
             lassign [mir::stats [lrange $res(mcv,$s,$k) 0 39]] mu40 sg40 w40
             set res(mcsig,$s,$k) $sg; set res(mcw40,$s,$k) $w40; set res(mcmu,$s,$k) $mu
         }

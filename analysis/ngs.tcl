@@ -65,6 +65,7 @@ proc ngs::run_all {jobs} {
             fconfigure $p -blocking 0
             set running($name) $p
             set out($name) ""
+            set ::ngs::start($name) [clock milliseconds]
             fileevent $p readable [list ngs::_read $name $p]
         }
         vwait ngs::tick
@@ -75,6 +76,10 @@ proc ngs::run_all {jobs} {
         dict set res $name $out($name)
         set fh [open [file join $build run $name log.txt] w]; puts $fh $out($name); close $fh
     }
+    set slow {}
+    foreach job $jobs { lappend slow [list [lindex $job 0] $::ngs::elapsed([lindex $job 0])] }
+    set slow [lrange [lsort -real -decreasing -index 1 $slow] 0 3]
+    puts "  slowest decks: [join [lmap s $slow {format {%s %.1fs} {*}$s}] {, }]"
     puts [format "  ngspice: %d decks in %.1f s" [llength $jobs] [expr {([clock milliseconds]-$t0)/1000.0}]]
     return $res
 }
@@ -88,6 +93,7 @@ proc ngs::_read {name p} {
             append out($name) "\n#NGSPICE-EXIT-ERROR $err\n"
         }
         unset running($name)
+        set ::ngs::elapsed($name) [expr {([clock milliseconds]-$::ngs::start($name))/1000.0}]
         set ::ngs::tick 1
     }
 }

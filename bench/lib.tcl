@@ -1,0 +1,107 @@
+# Shared by every bench (tclsh): run ngspice in batch on the kit's combined
+# library, collect measured figures, write them in the results format
+# (spec/README.md): build/results/<bench>.res, lines "id | condition | value".
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $::root flow tools.tcl]
+
+namespace eval bench {
+    variable results {}
+}
+
+proc bench::modellib {} {
+    return $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+}
+
+# A run folder with the kit's spinit as .spiceinit (needed for nf > 1).
+proc bench::rundir {name} {
+    set d [bdir bench $name]
+    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $d .spiceinit]
+    return $d
+}
+
+# Run ngspice -b on deck text in dir; returns the log text. A deck that fails
+# to simulate raises an error naming the log.
+proc bench::ngspice {dir tag deck} {
+    set cir [file join $dir $tag.cir]
+    set log [file join $dir $tag.log]
+    set fh [open $cir w]; puts $fh $deck; close $fh
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $cir >& $log} err]
+    cd $here
+    set fh [open $log]; set txt [read $fh]; close $fh
+    if {[regexp -line {^(.*(simulation\(s\) aborted|Error on line|fatal error|Fatal).*)$} $txt -> line]} {
+        error "ngspice $tag failed: $line (see $log)"
+    }
+    return $txt
+}
+
+# Run several decks at once (one ngspice process each, up to nproc); returns
+# a dict tag -> log text.
+proc bench::ngspice_par {dir decks} {
+    set n [nproc]
+    set out [dict create]
+    set tags [dict keys $decks]
+    while {[llength $tags]} {
+        set batch [lrange $tags 0 [expr {$n - 1}]]
+        set tags [lrange $tags $n end]
+        set pids {}
+        foreach t $batch {
+            set cir [file join $dir $t.cir]
+            set fh [open $cir w]; puts $fh [dict get $decks $t]; close $fh
+            set here [pwd]; cd $dir
+            lappend pids [exec sh -c "ngspice -b $t.cir > $t.log 2>&1" &]
+            cd $here
+        }
+        foreach p $pids { catch {exec sh -c "while kill -0 $p 2>/dev/null; do sleep 0.1; done"} }
+        foreach t $batch {
+            set fh [open [file join $dir $t.log]]; set txt [read $fh]; close $fh
+            if {[regexp -line {^(.*(simulation\(s\) aborted|Error on line|fatal error|Fatal).*)$} $txt -> line]} {
+                error "ngspice $t failed: $line (see $dir/$t.log)"
+            }
+            dict set out $t $txt
+        }
+    }
+    return $out
+}
+
+proc bench::nproc {} {
+    if {[catch {exec nproc} n]} { return 2 }
+    return $n
+}
+
+# Lines "NAME = value" printed by .control 'echo' or 'print' -> dict.
+proc bench::grab {txt} {
+    set d [dict create]
+    foreach line [split $txt \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} {
+            dict set d [string tolower $k] $v
+        }
+    }
+    return $d
+}
+
+# Record a measured figure: id (a spec row), condition tag, value in the row's unit.
+proc bench::result {id cond value} {
+    variable results
+    lappend results [list $id $cond $value]
+    puts [format "  %-18s %-28s %s" $id $cond $value]
+}
+
+proc bench::write_results {name} {
+    variable results
+    set f [file join [bdir results] $name.res]
+    set fh [open $f w]
+    puts $fh "# $name: id | condition | value (value in the spec row's unit)"
+    foreach r $results { puts $fh [join $r { | }] }
+    close $fh
+    set results {}
+    return $f
+}
+
+# Hold a results file against the spec; returns the checker's exit code.
+proc bench::check {files} {
+    set rc [catch {exec tclsh [file join $::root spec check.tcl] {*}$files >@ stdout 2>@ stderr}]
+    return $rc
+}
