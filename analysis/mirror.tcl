@@ -11,9 +11,10 @@
 
 namespace eval mir {
     # per-device W L of the unit pair (um); first one is the brief's example
-    variable cands {{2 1} {1 2} {1 4} {0.5 4} {2 4} {1 8} {0.5 8} {2 8} {0.5 16}}
+    variable cands {{2 1} {1 4} {0.5 8} {2 8} {0.5 16} {1 16} {2 16} {1 20}}
     variable iin 100e-9
-    variable nmc 200
+    variable nmc 120
+    variable chunk 40
 }
 
 proc mir::circuit {} {
@@ -52,12 +53,12 @@ proc mir::deck_corner {corner} {
     return $d
 }
 
-proc mir::deck_mc {section vdd} {
-    variable cands; variable iin; variable nmc
+proc mir::deck_mc {section vdd first n} {
+    variable cands; variable iin
     set d [ngs::header $section "mirror 1:4 MC $section"]
     append d [mir::circuit]
     set vo [expr {$vdd/2.0}]
-    append d ".control\nalter vo dc=$vo\nlet run = 0\ndowhile run < $nmc\n  let seed = 1 + run\n  setseed \$&seed\n  mc_source\n  op\n"
+    append d ".control\nalter vo dc=$vo\nlet run = $first\ndowhile run < [expr {$first+$n}]\n  let seed = 1 + run\n  setseed \$&seed\n  mc_source\n  op\n"
     for {set k 0} {$k < [llength $cands]} {incr k} {
         append d "  let r = i(vm$k)/(4*$iin) - 1\n  echo \"R mc $k \$&run \$&r\"\n"
     }
@@ -68,8 +69,11 @@ proc mir::deck_mc {section vdd} {
 proc mir::jobs {} {
     set j {}
     foreach c {tt ss ff sf fs} { lappend j [list mir_$c [mir::deck_corner $c]] }
-    lappend j [list mir_mc_tt [mir::deck_mc tt_mm 1.2]]
-    lappend j [list mir_mc_ss [mir::deck_mc ss_mm 1.08]]
+    variable nmc; variable chunk
+    for {set f 0} {$f < $nmc} {incr f $chunk} {
+        lappend j [list mir_mc_tt_$f [mir::deck_mc tt_mm 1.2 $f $chunk]]
+        lappend j [list mir_mc_ss_$f [mir::deck_mc ss_mm 1.08 $f $chunk]]
+    }
     return $j
 }
 
@@ -91,10 +95,12 @@ proc mir::analyse {outs} {
         }
     }
     foreach s {tt ss} {
-        set v {}
-        foreach kv [ngs::results mir_mc_$s [dict get $outs mir_mc_$s]] {
-            lassign [lindex $kv 0] what k run
-            lappend res(mcv,$s,$k) [lindex $kv 1]
+        variable nmc; variable chunk
+        for {set f 0} {$f < $nmc} {incr f $chunk} {
+            foreach kv [ngs::results mir_mc_${s}_$f [dict get $outs mir_mc_${s}_$f]] {
+                lassign [lindex $kv 0] what k run
+                lappend res(mcv,$s,$k) [lindex $kv 1]
+            }
         }
     }
     set fh [open [file join $ngs::build mirror.tsv] w]

@@ -41,8 +41,8 @@ proc extract {cell dir mode} {
 }
 
 # netgen exits 0 always: pass only on a unique match without property errors.
-proc netgen_compare {lay sch cell tag} {
-    set work [bdir lvs $cell]
+proc netgen_compare {lay sch cell tag {work ""}} {
+    if {$work eq ""} { set work [bdir lvs $cell] }
     set rpt [file join $work $tag.out]
     file delete -force $rpt
     set setup $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
@@ -50,19 +50,23 @@ proc netgen_compare {lay sch cell tag} {
         >& [file join $work $tag.log]}
     if {![file exists $rpt]} { return [list 1 "no report (cell not found?)"] }
     set fh [open $rpt]; set txt [read $fh]; close $fh
+    set why {}
+    set prop [expr {[string match "*Property errors were found*" $txt] ||
+                    [string match "*had property errors*" $txt]}]
+    if {$prop} {
+        regexp -line {^\s*(\S+\s+circuit1:.*)$} $txt -> pe
+        lappend why "property errors[expr {[info exists pe] ? ": [string trim $pe]" : ""}]"
+    }
     if {![regexp -line {^Final result: Circuits match uniquely\.} $txt]} {
-        regexp -line {^Final result:.*$} $txt msg
-        if {![info exists msg]} { set msg "no final result" }
-        return [list 1 $msg]
+        if {![regexp -line {^Final result:.*$} $txt msg]} { set msg "no final result" }
+        lappend why $msg
     }
-    if {[string match "*Property errors were found*" $txt]} {
-        return [list 1 "property errors (see $rpt)"]
-    }
+    if {[llength $why]} { return [list 1 [join $why "; "]] }
     return [list 0 "match"]
 }
 
-proc xschem_netlist {cell dir} {
-    set work [bdir lvs $cell]
+proc xschem_netlist {cell dir {work ""}} {
+    if {$work eq ""} { set work [bdir lvs $cell] }
     set out $cell.sch.spice
     set rc $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
     set sch [file normalize [file join $dir $cell.sch]]
@@ -112,9 +116,10 @@ proc signoff_cells {cells dir {tag batch}} {
         }
         set lay [file join $work $cell.lvs.spice]
         set res {}
-        foreach {t sch} [list xschem [xschem_netlist $cell $dir] spice [file normalize [file join $dir $cell.spice]]] {
+        set lw [bdir $tag lvs_$cell]
+        foreach {t sch} [list xschem [xschem_netlist $cell $dir $lw] spice [file normalize [file join $dir $cell.spice]]] {
             if {![file exists $lay]} { lappend res "no-extraction"; continue }
-            lassign [netgen_compare $lay $sch $cell $t] rc msg
+            lassign [netgen_compare $lay $sch $cell $t $lw] rc msg
             lappend res [expr {$rc ? "FAIL:$msg" : "match"}]
         }
         lappend rows [list $cell $n {*}$res]

@@ -1,0 +1,81 @@
+# Fault planting (Magic side), on copies of cells under build/ only.
+# Env: CELL, CELLDIR (the copy's folder), FAULT, and fault arguments.
+# Each fault edits the loaded cell and saves it in place.
+#   tap_delete            erase the pair's tap strip (DRC: LU.2/LU.3, nwell.4)
+#   mid_short             metal1 from a mid-node column to the S bus (LVS)
+#   gate_open X1 Y1 X2 Y2 erase poly across the given box (LVS)
+#   poly_space            draw a poly stub 0.1 um from a gate (DRC poly.2)
+#   m1_space              draw a metal1 stub 0.07 um from the D bus (DRC met1.2)
+#   erase LAYERS X1 Y1 X2 Y2   erase layers in a box (um)
+if {[catch {
+    package require irradcell
+    addpath $env(CELLDIR)
+    cd $env(CELLDIR)
+    load $env(CELL) -silent
+    snap internal
+    proc ubox {x1 y1 x2 y2} { irc::lay_box $x1 $y1 $x2 $y2 }
+    set fault $env(FAULT)
+    set a [expr {[info exists env(FARGS)] ? $env(FARGS) : ""}]
+    # geometry of a pair cell, recomputed from its recorded parameters
+    proc pairgeom {} {
+        set p [irc::pair_params $::env(PTYPE) $::env(PARGS)]
+        return [irc::pair_geom $p]
+    }
+    switch -- $fault {
+        tap_delete {
+            set g [pairgeom]
+            foreach r [dict get $g rects] {
+                lassign $r layer x1 y1 x2 y2
+                if {$layer in {psubdiff nsubdiff}} {
+                    ubox $x1 $y1 $x2 $y2
+                    erase psubdiff; erase nsubdiff; erase psubdiffcont; erase nsubdiffcont
+                }
+            }
+        }
+        mid_short {
+            set g [pairgeom]
+            # the first mid column next to a source column: metal1 from the
+            # mid column down to the S bus level and across to that column
+            set cols [dict get $g cols]
+            for {set i 0} {$i < [llength $cols] - 1} {incr i} {
+                lassign [lindex $cols $i] n1 x1
+                lassign [lindex $cols [expr {$i + 1}]] n2 x2
+                if {[lsort [list $n1 $n2]] eq {M S}} {
+                    ubox [expr {$x2 - 0.03}] -0.9 [expr {$x2 + 0.2}] 0.1
+                    paint metal1
+                    ubox [expr {$x1 - 0.03}] -0.9 [expr {$x2 + 0.2}] -0.6
+                    paint metal1
+                    ubox [expr {$x1 - 0.03}] -0.9 [expr {$x1 + 0.2}] 0.1
+                    paint metal1
+                    break
+                }
+            }
+        }
+        poly_space {
+            set g [pairgeom]
+            lassign [lindex [dict get $g gates] 0] gx1 gx2
+            # a poly island left of the first gate, 0.10 um away (poly.2 needs 0.21)
+            ubox [expr {$gx1 - 0.10 - 0.15}] -1.0 [expr {$gx1 - 0.10}] -0.6
+            paint poly
+        }
+        m1_space {
+            set g [pairgeom]
+            foreach pt [dict get $g ports] {
+                if {[lindex $pt 0] eq "D"} { lassign [lrange $pt 2 5] x1 y1 x2 y2 }
+            }
+            ubox $x1 [expr {$y2 + 0.07}] $x2 [expr {$y2 + 0.07 + 0.4}]
+            paint metal1
+        }
+        erase {
+            lassign $a layers x1 y1 x2 y2
+            ubox $x1 $y1 $x2 $y2
+            foreach l $layers { erase $l }
+        }
+        default { error "unknown fault '$fault'" }
+    }
+    save $env(CELL)
+} err]} {
+    puts stderr "PLANT FLOW ERROR: $err"
+    exit 2
+}
+exit 0
