@@ -54,7 +54,15 @@ proc bench::ngspice_par {dir decks} {
             lappend pids [exec sh -c "ngspice -b $t.cir > $t.log 2>&1" &]
             cd $here
         }
-        foreach p $pids { catch {exec sh -c "while kill -0 $p 2>/dev/null; do sleep 0.1; done"} }
+        # wait in Tcl: a finished child stays a zombie (kill -0 succeeds)
+        # until Tcl reaps it, so poll its state in /proc instead
+        foreach p $pids {
+            while {![catch {open /proc/$p/stat} fh]} {
+                set st [lindex [split [read $fh] " "] 2]; close $fh
+                if {$st eq "Z"} { break }
+                after 100
+            }
+        }
         foreach t $batch {
             set fh [open [file join $dir $t.log]]; set txt [read $fh]; close $fh
             if {[regexp -line {^(.*(simulation\(s\) aborted|Error on line|fatal error|Fatal).*)$} $txt -> line]} {

@@ -1,97 +1,98 @@
 magic
 tech sky130A
-timestamp 1797385307
+timestamp 1700000000
 << checkpaint >>
-rect -361 878 922 922
-rect -680 872 922 878
-rect -681 830 922 872
-rect -681 522 925 830
-rect -689 -771 935 522
+rect -680 777 615 778
+rect 3439 777 4722 822
+rect -680 772 4722 777
+rect -681 730 4722 772
+rect -681 522 4725 730
+rect -689 -771 4735 522
 << nmoslvt >>
-rect 31 0 131 200
-rect 164 0 264 200
+rect 31 0 2031 100
+rect 2064 0 4064 100
 << ndiff >>
-rect 0 194 31 200
-rect 0 6 6 194
-rect 23 6 31 194
+rect 0 94 31 100
+rect 0 6 6 94
+rect 23 6 31 94
 rect 0 0 31 6
-rect 131 194 164 200
-rect 131 6 139 194
-rect 156 6 164 194
-rect 131 0 164 6
-rect 264 194 295 200
-rect 264 6 272 194
-rect 289 6 295 194
-rect 264 0 295 6
+rect 2031 94 2064 100
+rect 2031 6 2039 94
+rect 2056 6 2064 94
+rect 2031 0 2064 6
+rect 4064 94 4095 100
+rect 4064 6 4072 94
+rect 4089 6 4095 94
+rect 4064 0 4095 6
 << ndiffc >>
-rect 6 6 23 194
-rect 139 6 156 194
-rect 272 6 289 194
+rect 6 6 23 94
+rect 2039 6 2056 94
+rect 4072 6 4089 94
 << psubdiff >>
-rect -59 -116 305 -108
+rect -59 -116 4105 -108
 rect -59 -133 -47 -116
-rect 293 -133 305 -116
-rect -59 -141 305 -133
+rect 4093 -133 4105 -116
+rect -59 -141 4105 -133
 << psubdiffcont >>
-rect -47 -133 293 -116
+rect -47 -133 4093 -116
 << poly >>
-rect -49 242 264 247
-rect -49 225 -41 242
-rect -24 225 264 242
-rect -49 220 264 225
-rect 31 200 131 220
-rect 164 200 264 220
-rect 31 -13 131 0
-rect 164 -13 264 0
+rect -49 142 4064 147
+rect -49 125 -41 142
+rect -24 125 4064 142
+rect -49 120 4064 125
+rect 31 100 2031 120
+rect 2064 100 4064 120
+rect 31 -13 2031 0
+rect 2064 -13 4064 0
 << polycont >>
-rect -41 225 -24 242
+rect -41 125 -24 142
 << locali >>
-rect -51 225 -41 242
-rect -24 225 -14 242
-rect 6 194 23 202
+rect -51 125 -41 142
+rect -24 125 -14 142
+rect 6 94 23 102
 rect 6 -2 23 6
-rect 139 194 156 202
-rect 139 -2 156 6
-rect 272 194 289 202
-rect 272 -2 289 6
+rect 2039 94 2056 102
+rect 2039 -2 2056 6
+rect 4072 94 4089 102
+rect 4072 -2 4089 6
 rect -55 -133 -47 -116
-rect 293 -133 301 -116
+rect 4093 -133 4101 -116
 << viali >>
-rect -41 225 -24 242
-rect 6 6 23 194
-rect 139 6 156 194
-rect 272 6 289 194
-rect -47 -133 293 -116
+rect -41 125 -24 142
+rect 6 6 23 94
+rect 2039 6 2056 94
+rect 4072 6 4089 94
+rect -47 -133 4093 -116
 << metal1 >>
-rect -50 242 -15 248
-rect -50 225 -41 242
-rect -24 225 -15 242
-rect -50 219 -15 225
-rect 3 194 26 200
-rect 3 6 6 194
-rect 23 6 26 194
+rect -50 142 -15 148
+rect -50 125 -41 142
+rect -24 125 -15 142
+rect -50 119 -15 125
+rect 3 94 26 100
+rect 3 6 6 94
+rect 23 6 26 94
 rect 3 -90 26 6
-rect 136 194 159 200
-rect 136 6 139 194
-rect 156 6 159 194
-rect 136 0 159 6
-rect 269 194 292 292
-rect 269 6 272 194
-rect 289 6 292 194
-rect 269 0 292 6
-rect -53 -116 299 -113
+rect 2036 94 2059 100
+rect 2036 6 2039 94
+rect 2056 6 2059 94
+rect 2036 0 2059 6
+rect 4069 94 4092 192
+rect 4069 6 4072 94
+rect 4089 6 4092 94
+rect 4069 0 4092 6
+rect -53 -116 4099 -113
 rect -53 -133 -47 -116
-rect 293 -133 299 -116
-rect -53 -136 299 -133
+rect 4093 -133 4099 -116
+rect -53 -136 4099 -133
 << labels >>
-rlabel metal1 269 262 292 292 0 D
+rlabel metal1 4069 162 4092 192 0 D
 port 1 nsew signal bidirectional
-rlabel metal1 -50 219 -15 248 0 G
+rlabel metal1 -50 119 -15 148 0 G
 port 2 nsew signal input
 rlabel metal1 3 -90 26 -60 0 S
 port 3 nsew signal bidirectional
-rlabel metal1 -53 -136 299 -113 0 B
+rlabel metal1 -53 -136 4099 -113 0 B
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX -59 -141 305 292
+string FIXED_BBOX -59 -141 4105 192
 << end >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797385307
+timestamp 1700000000
 << checkpaint >>
 rect -491 1078 792 1122
 rect -680 1072 792 1078

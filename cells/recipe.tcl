@@ -1,5 +1,10 @@
 # The signed-off cells and their sizes (sourced inside Magic with the
-# current folder set to the output folder). The brief's session, with sizes
-# from the hand analysis (docs/hand-analysis.md).
-irc::pair n -dev nfet_01v8_lvt -w 2 -l 1 -style stacked -name mnp
+# current folder set to the output folder): the brief's session, with the
+# sizes the hand analysis chose (docs/hand-analysis.md, spec/curmon.spec).
+# The mirror unit: stacked pair nfet_01v8_lvt W=1 L=20 per device; the
+# brief's example -w 2 -l 1 misses the Monte Carlo ratio row (worst of 40
+# runs 27 %) and the compliance row (10.5 %).
+irc::pair n -dev nfet_01v8_lvt -w 1 -l 20 -style stacked -name mnp
+irc::mirror -unit mnp -ratio 1:4 -pattern ABBA -dummies 1 -name mir4
+irc::ring ptap -around mir4 -width 0.5
 irc::pair p -dev pfet_01v8_lvt -w 4 -l 0.35 -name mpp

@@ -4,6 +4,14 @@ if {[catch {
     package require irradcell
     cd $env(CELLOUT)
     source [file join $env(IRC_ROOT) cells recipe.tcl]
+    # Fixed timestamps: regenerated views are byte-identical to the committed
+    # ones (parents record their children's timestamps, so all get the same).
+    foreach f [glob -nocomplain *.mag] {
+        set fh [open $f]; set t [read $fh]; close $fh
+        set fh [open $f w]
+        puts -nonewline $fh [regsub -all -line {^timestamp \d+$} $t {timestamp 1700000000}]
+        close $fh
+    }
 } err]} {
     puts stderr "BUILD FLOW ERROR: $err\n$::errorInfo"
     exit 2

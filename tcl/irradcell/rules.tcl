@@ -94,3 +94,28 @@ proc irc::snap {x} {
     set g [r grid]
     return [expr {round($x / $g) * $g}]
 }
+
+# Pitches of the mirror (irc::mirror) and the tap ring (irc::ring), um.
+#  mir_space:    default gap between neighbouring unit bounding boxes (-spacing)
+#  mir_vert_w:   metal1 riser from a unit's G pad / D bus up to the tracks
+#  mir_track_w:  metal2 track height (a via1 with its metal enclosure)
+#  mir_clear:    unit top to the first track
+#  mir_track_gap: between the two metal2 tracks (IN, OUT)
+#  mir_row_gap:  top track to the next row's tap
+#  mir_side:     row end to the inter-row risers (rows > 1)
+#  ring_gap:     default clearance from the guarded cell's bbox to the ring
+#  ring_wmin:    narrowest ring (licon 0.17 + 2 x 0.08 tap enclosure)
+#  ring_pitch:   largest contact gap along a ring side the ring check allows
+namespace eval irc {
+    dict set pitch mir_space     0.30
+    dict set pitch mir_vert_w    0.23
+    dict set pitch mir_track_w   0.32
+    dict set pitch mir_clear     0.30
+    dict set pitch mir_track_gap 0.30
+    dict set pitch mir_row_gap   0.50
+    dict set pitch mir_side      0.40
+    dict set pitch ring_gap      0.50
+    dict set pitch ring_gap_min  0.30
+    dict set pitch ring_wmin     0.33
+    dict set pitch ring_pitch    2.00
+}

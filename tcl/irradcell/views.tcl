@@ -188,3 +188,37 @@ proc irc::write_textviews {stage ckt} {
     write_sym   [file join $stage $n.sym] $ckt
     write_sch   [file join $stage $n.sch] $ckt
 }
+
+# ---------------------------------------------------------------- hierarchy
+# SPICE text of a circuit preceded by the subcircuits it instantiates (from
+# irc::cells, depth first, each once), so the file reads on its own in
+# netgen and ngspice. A sub cell not in irc::cells may carry its own text in
+# its device dict as key spice.
+proc irc::spice_text_deep {ckt {seenVar ""}} {
+    variable cells
+    if {$seenVar eq ""} { set seen {} } else { upvar 1 $seenVar seen }
+    set out ""
+    foreach d [dict get $ckt devices] {
+        if {[dict get $d kind] ne "sub"} { continue }
+        set c [dict get $d cell]
+        if {$c in $seen} { continue }
+        lappend seen $c
+        if {[info exists cells] && [dict exists $cells $c]} {
+            append out [spice_text_deep [dict get $cells $c] seen]
+        } elseif {[dict exists $d spice]} {
+            append out [dict get $d spice]
+        } else {
+            error "irc: no circuit known for subcell $c (make it in this session)"
+        }
+    }
+    append out [spice_text $ckt]
+    return $out
+}
+
+# Like write_textviews, with the .spice self-contained (spice_text_deep).
+proc irc::write_textviews_deep {stage ckt} {
+    set n [dict get $ckt name]
+    writefile [file join $stage $n.spice] [spice_text_deep $ckt]
+    write_sym   [file join $stage $n.sym] $ckt
+    write_sch   [file join $stage $n.sch] $ckt
+}

@@ -1,0 +1,143 @@
+# make bench B=ratio [FULL=1]: the 1:4 mirror's current ratio at 100 nA,
+# on the schematic netlist (CELL.spice, "pre") and on the R+C extracted
+# netlist of its layout ("post", flow/signoff.tcl pex).
+#   ratio_err_typ  |Iout/(4 Iin) - 1| in %, tt 27 C, VDD 1.2 V, Vout = VDD/2
+#   ratio_err_mc   worst |error| in % over N fixed-seed mismatch runs
+#                  (setseed k, k = 1..N, and mc_source before every run):
+#                  tt_mm 27 C 1.2 V and ss_mm 27 C 1.08 V; sigma is logged
+# short: N = 40 (CI); full: N = 200, and the systematic error at every
+# corner and temperature logged. One ngspice process per deck, all decks
+# in parallel. Env: CELLDIR (default cells/), MIRROR_CELL (default mir4).
+
+namespace eval mirbench {
+    variable iin 100e-9
+    variable ratio 4
+}
+
+proc mirbench::cell {} {
+    if {[info exists ::env(MIRROR_CELL)] && $::env(MIRROR_CELL) ne ""} { return $::env(MIRROR_CELL) }
+    return mir4
+}
+proc mirbench::celldir {} {
+    if {[info exists ::env(CELLDIR)] && $::env(CELLDIR) ne ""} { return [file normalize $::env(CELLDIR)] }
+    return [file join $::root cells]
+}
+
+# {pre PATH post PATH}: the schematic netlist and a fresh R+C extraction.
+proc mirbench::netlists {} {
+    set cell [cell]; set dir [celldir]
+    set pre [file join $dir $cell.spice]
+    if {![file exists $pre]} { error "no netlist $pre (run make first)" }
+    set env [list BUILD=[build_root]]
+    if {[catch {exec env {*}$env tclsh [file join $::root flow signoff.tcl] pex $cell $dir} out]} {
+        error "extraction of $cell failed: $out"
+    }
+    set post [file join [build_root] ext pex $cell $cell.pex.spice]
+    if {![file exists $post]} { error "no extracted netlist $post" }
+    return [dict create pre $pre post $post]
+}
+
+# Instance line for the cell in a netlist, pins mapped by name.
+proc mirbench::inst {netlist} {
+    set cell [cell]
+    set fh [open $netlist]; set txt [read $fh]; close $fh
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $txt -> pl]} {
+        error "$netlist has no .subckt $cell"
+    }
+    set map {IN in OUT out VSS 0 VDD vdd}
+    set nets {}
+    foreach p [string trim $pl] {
+        if {![dict exists $map [string toupper $p]]} { error "$netlist: unknown pin $p of $cell" }
+        lappend nets [dict get $map [string toupper $p]]
+    }
+    return "XM [join $nets { }] $cell"
+}
+
+proc mirbench::head {section netlist vdd vout title} {
+    variable iin
+    set d "* $title\n.lib [bench::modellib] $section\n.include $netlist\n"
+    append d "Vdd vdd 0 $vdd\nIin vdd in $iin\nVo out 0 $vout\n[inst $netlist]\n"
+    return $d
+}
+
+# Systematic error at one or more corners/temperatures; echo R typ corner T err%.
+proc mirbench::deck_typ {section netlist vdd temps} {
+    variable iin; variable ratio
+    set d [head $section $netlist $vdd [expr {$vdd/2.0}] "ratio typ $section"]
+    append d ".control\n"
+    foreach t $temps {
+        append d "option temp=$t\nop\nlet e = (-i(vo)/($ratio*$iin) - 1)*100\necho \"R typ $section $t \$&e\"\n"
+    }
+    append d ".endc\n.end\n"
+    return $d
+}
+
+proc mirbench::deck_mc {section netlist vdd n} {
+    variable iin; variable ratio
+    set d [head $section $netlist $vdd [expr {$vdd/2.0}] "ratio mc $section"]
+    append d ".control\nlet run = 0\ndowhile run < $n\n  let seed = 1 + run\n  setseed \$&seed\n  mc_source\n  op\n"
+    append d "  let e = (-i(vo)/($ratio*$iin) - 1)*100\n  echo \"R mc \$&run \$&e\"\n  let run = run + 1\nend\n.endc\n.end\n"
+    return $d
+}
+
+# Parse "R kind a b value" lines.
+proc mirbench::rlines {txt} {
+    set out {}
+    foreach line [split $txt \n] {
+        set line [string trim $line "\x00 \t\r"]
+        if {[regexp {^R\s+(.*)$} $line -> rest]} { lappend out [regexp -all -inline {\S+} $rest] }
+    }
+    return $out
+}
+
+proc mirbench::stats {v} {
+    set n [llength $v]; set s 0.0; set s2 0.0; set w 0.0
+    foreach x $v { set s [expr {$s+$x}]; set s2 [expr {$s2+$x*$x}]; set w [expr {max($w,abs($x))}] }
+    set mu [expr {$s/$n}]
+    return [list $mu [expr {sqrt(max(0.0,$s2/$n-$mu*$mu))}] $w]
+}
+
+proc run_ratio {form} {
+    set nmc [expr {$form eq "full" ? 200 : 40}]
+    set nl [mirbench::netlists]
+    set dir [bench::rundir ratio]
+    set decks [dict create]
+    dict for {tag path} $nl {
+        dict set decks ${tag}_typ [mirbench::deck_typ tt $path 1.2 {27}]
+        dict set decks ${tag}_mc_tt [mirbench::deck_mc tt_mm $path 1.2 $nmc]
+        dict set decks ${tag}_mc_ss [mirbench::deck_mc ss_mm $path 1.08 $nmc]
+        if {$form eq "full"} {
+            foreach c {ss ff sf fs} {
+                dict set decks ${tag}_typ_$c [mirbench::deck_typ $c $path 1.2 {-40 27 125}]
+            }
+            dict set decks ${tag}_typ_tt3 [mirbench::deck_typ tt $path 1.2 {-40 125}]
+        }
+    }
+    set t0 [clock milliseconds]
+    set logs [bench::ngspice_par $dir $decks]
+    puts "  ([dict size $decks] ngspice decks in [expr {([clock milliseconds]-$t0)/1000.0}] s; cell [mirbench::cell] from [mirbench::celldir])"
+    foreach tag {pre post} {
+        set what [expr {$tag eq "pre" ? "schematic" : "R+C extracted"}]
+        foreach r [mirbench::rlines [dict get $logs ${tag}_typ]] {
+            lassign $r - sec t e
+            bench::result ratio_err_typ "$sec ${t}C 1.2V $tag" [format %.3f [expr {abs($e)}]]
+            puts "    signed systematic error ($what): [format %+.3f $e] %"
+        }
+        if {$form eq "full"} {
+            foreach k [lsort [dict keys $logs ${tag}_typ_*]] {
+                foreach r [mirbench::rlines [dict get $logs $k]] {
+                    lassign $r - sec t e
+                    puts "    info: systematic error $sec ${t}C 1.2V $tag: [format %+.3f $e] %"
+                }
+            }
+        }
+        foreach {sec vdd} {tt 1.2 ss 1.08} {
+            set v {}
+            foreach r [mirbench::rlines [dict get $logs ${tag}_mc_$sec]] { lappend v [lindex $r 2] }
+            if {[llength $v] != $nmc} { error "$tag mc $sec: got [llength $v] of $nmc runs" }
+            lassign [mirbench::stats $v] mu sig w
+            bench::result ratio_err_mc "${sec}_mm 27C ${vdd}V $nmc runs $tag" [format %.3f $w]
+            puts "    ${sec}_mm $tag ($what): mean [format %+.3f $mu] % sigma [format %.3f $sig] % worst [format %.3f $w] % (seeds 1..$nmc)"
+        }
+    }
+}

@@ -1,0 +1,372 @@
+# irc::mirror: a current mirror whose every transistor is a redundant pair.
+#
+#   irc::mirror -unit PAIR -ratio A:B ?-pattern ABBA|ABAB|<A/B string>?
+#               ?-dummies N? ?-rows R? ?-spacing S? -name NAME ?-dir DIR?
+#
+# A input units (diode connected: D = G = IN) and B output units (D = OUT,
+# G = IN); all sources and the pair's body tap go to the rail (VSS for an
+# n pair, VDD for a p pair). Pins: IN OUT VSS|VDD.
+#
+# Placement. The units form R rows of (A+B)/R, read row-major from one
+# sequence of A/B letters:
+#   ABBA  common centroid: the sequence is a palindrome, so every unit has a
+#         partner at the point reflection through the array centre and both
+#         groups share the centroid exactly (needs at most one group of odd
+#         size, and then an odd row count and odd row length for the centre);
+#   ABAB  interdigitated: A spread evenly through the B (no centroid claim);
+#   any string of A and B of length A+B: taken literally.
+# N dummy units at each end of each row, every terminal tied to the rail.
+#
+# Routing. Each unit's S bus and tap are joined on metal1 inside the unit;
+# the taps of a row are joined by one metal1 strip (the tap diffusions stay
+# apart: parent paint may not abut a subcell's tap, so -spacing >= 0.27). Above each row run two metal2 tracks, IN (lower) and OUT
+# (upper); metal1 risers climb from each unit's G pad (left edge) and D bus
+# (right end) to their track through a via1. Metal2 stays above the unit
+# bounding boxes (a pair with nf > 1 has a metal2 strap inside its box).
+# Rows > 1 are joined by metal1 risers beyond the row ends (IN, OUT at the
+# right, the rail at the left).
+#
+# The unit must be a pair cell: made by irc::pair in this session, or a
+# NAME.mag + NAME.spice pair cell (pins D G S B, two series devices) in -dir.
+
+proc irc::mirror_spec {} {
+    return [list \
+        [list -unit REQUIRED name] \
+        [list -ratio REQUIRED str] \
+        [list -pattern ABBA str] \
+        [list -dummies 1 {int 0 8}] \
+        [list -rows 1 {int 1 16}] \
+        [list -spacing [pitch mir_space] [list num [r diff_space] 20]] \
+        [list -name REQUIRED name] \
+        [list -dir . dir]]
+}
+
+# Parse "A:B" into {A B}.
+proc irc::mirror_ratio {s} {
+    if {![regexp {^\s*(\d+)\s*:\s*(\d+)\s*$} $s -> a b]} {
+        error "irc::mirror: -ratio '$s' does not parse: give A:B with positive integers, e.g. 1:4"
+    }
+    scan $a %d a; scan $b %d b
+    if {$a < 1 || $b < 1 || $a > 64 || $b > 64} {
+        error "irc::mirror: -ratio '$s': both sides must be integers 1..64"
+    }
+    return [list $a $b]
+}
+
+# Spread k marks evenly over n slots (Bresenham); returns a 0/1 list.
+proc irc::spread {k n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend out [expr {(($i + 1) * $k) / $n - ($i * $k) / $n}]
+    }
+    return $out
+}
+
+# The unit sequence (string of A/B, row-major) for a pattern; errors name
+# why the pattern cannot hold the ratio.
+proc irc::mirror_sequence {pattern na nb rows} {
+    set n [expr {$na + $nb}]
+    set cmd irc::mirror
+    if {$n % $rows} {
+        error "$cmd: -pattern $pattern cannot hold ratio $na:$nb in $rows rows: $n units do not split into $rows equal rows"
+    }
+    set cols [expr {$n / $rows}]
+    switch -- [string toupper $pattern] {
+        ABBA {
+            set odd {}
+            if {$na % 2} { lappend odd A }
+            if {$nb % 2} { lappend odd B }
+            if {[llength $odd] > 1} {
+                error "$cmd: -pattern ABBA cannot hold ratio $na:$nb: both groups are odd, no common-centroid arrangement exists (use an even count, or -pattern ABAB)"
+            }
+            if {[llength $odd] == 1 && ($rows % 2 == 0 || $cols % 2 == 0)} {
+                error "$cmd: -pattern ABBA cannot hold ratio $na:$nb in $rows rows of $cols: the odd group needs the centre unit (odd rows and odd row length)"
+            }
+            set half [expr {$n / 2}]
+            set pa [expr {$na / 2}]
+            set marks [spread $pa $half]
+            set h ""
+            foreach m $marks { append h [expr {$m ? "A" : "B"}] }
+            set seq $h
+            if {[llength $odd]} { append seq [lindex $odd 0] }
+            append seq [string reverse $h]
+            return $seq
+        }
+        ABAB {
+            set seq ""
+            foreach m [spread $na $n] { append seq [expr {$m ? "A" : "B"}] }
+            return $seq
+        }
+        default {
+            set p [string toupper $pattern]
+            if {![regexp {^[AB]+$} $p]} {
+                error "$cmd: -pattern '$pattern' not allowed: ABBA, ABAB or a string of A and B"
+            }
+            set ca [regexp -all A $p]; set cb [regexp -all B $p]
+            if {$ca != $na || $cb != $nb} {
+                error "$cmd: -pattern $pattern cannot hold ratio $na:$nb: it has $ca A and $cb B units"
+            }
+            return $p
+        }
+    }
+}
+
+# What we know of the unit: its circuit, polarity, and layout (from its .mag).
+proc irc::mirror_unit {unit dir} {
+    variable cells
+    set cmd irc::mirror
+    set ckt ""
+    if {[info exists cells] && [dict exists $cells $unit]} {
+        set ckt [dict get $cells $unit]
+    } elseif {[file exists [file join $dir $unit.spice]]} {
+        set fh [open [file join $dir $unit.spice]]; set txt [read $fh]; close $fh
+        set ckt [dict create name $unit spice $txt]
+        if {[regexp -line -nocase "^\\.subckt\\s+$unit\\s+(.*)\$" $txt -> pl]} {
+            set pins {}
+            foreach p [string trim $pl] { lappend pins [list $p [expr {$p eq "G" ? "in" : "inout"}]] }
+            dict set ckt pins $pins
+        }
+        set devs {}
+        foreach line [split $txt \n] {
+            if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet} $line -> d g s b t]} {
+                lappend devs [dict create kind mos d $d g $g s $s b $b type $t]
+            }
+        }
+        dict set ckt devices $devs
+    } else {
+        error "$cmd: -unit '$unit' is not a pair cell: not made by irc::pair in this session and no $unit.spice in [file normalize $dir]"
+    }
+    # a pair: pins D G S B, two series devices with a shared gate
+    set pins {}
+    if {[dict exists $ckt pins]} { foreach p [dict get $ckt pins] { lappend pins [lindex $p 0] } }
+    set devs [expr {[dict exists $ckt devices] ? [dict get $ckt devices] : {}}]
+    set ispair [expr {$pins eq {D G S B} && [llength $devs] == 2}]
+    if {$ispair} {
+        lassign $devs a b
+        foreach d $devs { if {[dict get $d kind] ne "mos" || [dict get $d g] ne "G"} { set ispair 0 } }
+        if {$ispair && !([dict get $a s] eq "S" && [dict get $b d] eq "D" && [dict get $a d] eq [dict get $b s])} { set ispair 0 }
+    }
+    if {!$ispair} {
+        error "$cmd: -unit '$unit' is not a pair cell (pins D G S B and two series devices with a shared gate)"
+    }
+    if {[dict exists $ckt params type]} {
+        set type [dict get $ckt params type]
+    } elseif {[dict exists [lindex $devs 0] type]} {
+        set type [dict get [lindex $devs 0] type]
+    } else {
+        set type [devinfo [dict get [lindex $devs 0] dev] type]
+    }
+    set mag [file join $dir $unit.mag]
+    if {![file exists $mag]} { error "$cmd: -unit '$unit' has no layout $mag" }
+    set m [mag_read $mag]
+    set ports [dict create]
+    foreach l [dict get $m labels] {
+        if {[dict get $l port]} { dict set ports [dict get $l text] [dict get $l rect] }
+    }
+    foreach p {D G S B} {
+        if {![dict exists $ports $p]} { error "$cmd: -unit '$unit' layout has no port $p" }
+    }
+    set bb [bbox_of [lmap {l rs} [dict get $m rects] {concat $l [bbox_of [lmap r $rs {concat x $r}]]}]]
+    if {[dict exists [dict get $m props] FIXED_BBOX]} {
+        set bb [lmap v [dict get [dict get $m props] FIXED_BBOX] {expr {$v * [dict get $m unit]}}]
+    }
+    set nw {}
+    if {[dict exists [dict get $m rects] nwell]} {
+        set nw [bbox_of [lmap r [dict get [dict get $m rects] nwell] {concat nwell $r}]]
+        set nw [lrange $nw 0 3]
+    }
+    return [dict create ckt $ckt type $type ports $ports bbox $bb nwell $nw]
+}
+
+proc irc::mirror_params {argl} {
+    set p [parseargs irc::mirror [mirror_spec] $argl]
+    lassign [mirror_ratio [dict get $p ratio]] na nb
+    set seq [mirror_sequence [dict get $p pattern] $na $nb [dict get $p rows]]
+    if {![ongrid [dict get $p spacing]]} { error "irc::mirror: -spacing [dict get $p spacing] is off the 0.005 um grid" }
+    dict set p na $na
+    dict set p nb $nb
+    dict set p seq $seq
+    return $p
+}
+
+# Geometry of the mirror: rects, ports, placements {inst cell x y}, bbox.
+proc irc::mirror_geom {p u} {
+    dict with p {}
+    lassign [dict get $u bbox] bx1 by1 bx2 by2
+    set uw [expr {$bx2 - $bx1}]; set uh [expr {$by2 - $by1}]
+    set type [dict get $u type]
+    set L [layers $type]
+    set ports [dict get $u ports]
+    set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
+    set vw [pitch mir_vert_w]; set tw [pitch mir_track_w]
+    set v1 [r via1]
+    set cols [expr {[string length $seq] / $rows}]
+    set ncol [expr {$cols + 2*$dummies}]
+    set rowlen [expr {$ncol * $uw + ($ncol - 1) * $spacing}]
+    set chan [expr {[pitch mir_clear] + 2*$tw + [pitch mir_track_gap]}]
+    set rowpitch [expr {$uh + $chan + [pitch mir_row_gap]}]
+    set rects {}; set places {}; set devs {}
+    # unit port rect relative to its bbox lower-left, shifted to (x, y)
+    set rel [dict create]
+    foreach k {D G S B} {
+        lassign [dict get $ports $k] a b c d
+        dict set rel $k [list [expr {$a - $bx1}] [expr {$b - $by1}] [expr {$c - $bx1}] [expr {$d - $by1}]]
+    }
+    set sh {{r x y} {lassign $r a b c d; list [expr {$a+$x}] [expr {$b+$y}] [expr {$c+$x}] [expr {$d+$y}]}}
+    set ia 0; set ib 0; set id 0
+    set x1row 0.0; set x2row $rowlen
+    set multi [expr {$rows > 1}]
+    set xin [expr {$x2row + [pitch mir_side]}]
+    set xout [expr {$xin + $vw + 0.40 + [pitch mir_side]}]
+    set xrail [expr {$x1row - [pitch mir_side] - $vw}]
+    set tracks {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set y0 [expr {$row * $rowpitch}]
+        set letters [string range $seq [expr {$row*$cols}] [expr {($row+1)*$cols - 1}]]
+        set line "[string repeat D $dummies]$letters[string repeat D $dummies]"
+        set tin1 [expr {$y0 + $uh + [pitch mir_clear]}]
+        set tin2 [expr {$tin1 + $tw}]
+        set tout1 [expr {$tin2 + [pitch mir_track_gap]}]
+        set tout2 [expr {$tout1 + $tw}]
+        set tinx2 [expr {$multi ? $xin + $vw + 0.1 : $x2row}]
+        set toutx2 [expr {$multi ? $xout + $vw + 0.1 : $x2row}]
+        # tap strip: diffusion fill between units, metal1 along the whole row
+        lassign [apply $sh [dict get $rel B] 0 $y0] - ty1 - ty2
+        set railx1 [expr {$multi ? $xrail : $x1row}]
+        lappend rects [list metal1 $railx1 $ty1 $x2row $ty2]
+        if {$row == 0} { set railport [list $railx1 $ty1 [expr {$railx1 + 0.5}] $ty2] }
+        lappend rects [list metal2 $x1row $tin1 $tinx2 $tin2]
+        lappend rects [list metal2 $x1row $tout1 $toutx2 $tout2]
+        lappend tracks [list $x1row $tin1 $tinx2 $tin2] [list $x1row $tout1 $toutx2 $tout2]
+        for {set k 0} {$k < $ncol} {incr k} {
+            set x [expr {$k * ($uw + $spacing)}]
+            set c [string index $line $k]
+            switch $c {
+                A { set inst XA[incr ia]; set dnet IN; set gnet IN }
+                B { set inst XB[incr ib]; set dnet OUT; set gnet IN }
+                D { set inst XD[incr id]; set dnet $rail; set gnet $rail }
+            }
+            lappend places [list $inst $x $y0]
+            lappend devs [list $inst $dnet $gnet]
+            lassign [apply $sh [dict get $rel D] $x $y0] dx1 dy1 dx2 dy2
+            lassign [apply $sh [dict get $rel G] $x $y0] gx1 gy1 gx2 gy2
+            lassign [apply $sh [dict get $rel S] $x $y0] sx1 sy1 sx2 sy2
+            # S bus to tap
+            lappend rects [list metal1 $sx1 $ty1 $sx2 [expr {$sy1 + 0.05}]]
+            if {$c eq "D"} {
+                lappend rects [list metal1 $gx1 $ty1 [expr {$gx1 + $vw}] $dy2]
+                lappend rects [list metal1 $gx1 $dy1 $dx2 $dy2]
+                continue
+            }
+            # G riser to the IN track, D riser to IN (A) or OUT (B)
+            set gcx [expr {$gx1 + $vw / 2.0}]
+            set dcx [expr {$dx2 - $vw / 2.0}]
+            lappend rects {*}[mirror_riser $gcx $gy1 $tin1 $tin2]
+            if {$c eq "A"} {
+                lappend rects {*}[mirror_riser $dcx $dy1 $tin1 $tin2]
+            } else {
+                lappend rects {*}[mirror_riser $dcx $dy1 $tout1 $tout2]
+            }
+        }
+        if {$multi} {
+            lappend rects {*}[mirror_riser [expr {$xin + $vw/2.0}] [expr {$tin1}] $tin1 $tin2]
+            lappend rects {*}[mirror_riser [expr {$xout + $vw/2.0}] [expr {$tout1}] $tout1 $tout2]
+            if {$row > 0} {
+                lappend rects [list metal1 $xin $inlast [expr {$xin + $vw}] $tin2]
+                lappend rects [list metal1 $xout $outlast [expr {$xout + $vw}] $tout2]
+                lappend rects [list metal1 $xrail $raillast [expr {$xrail + $vw}] $ty2]
+            }
+            set inlast $tin1; set outlast $tout1; set raillast $ty1
+        }
+    }
+    # p units: one nwell over the whole array (the units' wells merge)
+    if {$type eq "p" && [llength [dict get $u nwell]]} {
+        lassign [dict get $u nwell] nx1 ny1 nx2 ny2
+        set ytop [expr {($rows - 1) * $rowpitch + $ny2 - $by1}]
+        if {$rows > 1} { set ytop [expr {($rows - 1) * $rowpitch + $uh + $chan}] }
+        set rects [linsert $rects 0 [list nwell [expr {$nx1 - $bx1}] [expr {$ny1 - $by1}] \
+            [expr {$rowlen - ($bx2 - $nx2)}] $ytop]]
+    }
+    lassign [lindex $tracks 0] a b c d
+    lassign [lindex $tracks 1] e f g h
+    set ports [list \
+        [list IN metal2 $a $b $c $d in signal] \
+        [list OUT metal2 $e $f $g $h out signal] \
+        [list $rail metal1 {*}$railport inout [expr {$type eq "n" ? "ground" : "power"}]]]
+    return [dict create rects $rects ports $ports places $places devs $devs rail $rail \
+        bbox [bbox_of $rects]]
+}
+
+# A metal1 riser at centre x cx from y1 up to a metal2 track (ty1..ty2), with
+# its via1.
+proc irc::mirror_riser {cx y1 ty1 ty2} {
+    set vw [pitch mir_vert_w]
+    set v [r via1]
+    set e [r via1_ext]
+    set yc [expr {($ty1 + $ty2) / 2.0}]
+    set h [expr {$v / 2.0 + $e}]
+    return [list \
+        [list metal1 [expr {$cx - $vw/2.0}] $y1 [expr {$cx + $vw/2.0}] $yc] \
+        [list metal1 [expr {$cx - $h}] [expr {$yc - $h}] [expr {$cx + $h}] [expr {$yc + $h}]] \
+        [list via1 [expr {$cx - $v/2.0}] [expr {$yc - $v/2.0}] [expr {$cx + $v/2.0}] [expr {$yc + $v/2.0}]]]
+}
+
+proc irc::mirror_circuit {p u g} {
+    set name [dict get $p name]
+    set unit [dict get $p unit]
+    set rail [dict get $g rail]
+    set uckt [dict get $u ckt]
+    set pindirs [dict get $uckt pins]
+    set devs {}
+    foreach d [lsort -dictionary -index 0 [dict get $g devs]] {
+        lassign $d inst dnet gnet
+        set dev [dict create kind sub inst $inst cell $unit pins {D G S B} \
+            nets [list $dnet $gnet $rail $rail] pindirs $pindirs]
+        if {[dict exists $uckt spice]} { dict set dev spice [dict get $uckt spice] }
+        lappend devs $dev
+    }
+    return [dict create name $name pins [list {IN in} {OUT out} [list $rail inout]] \
+        devices $devs params $p type [dict get $u type] \
+        ports [dict get $g ports] bbox [dict get $g bbox]]
+}
+
+proc irc::mirror {args} {
+    set p [mirror_params $args]
+    set dir [dict get $p dir]
+    set u [mirror_unit [dict get $p unit] $dir]
+    if {[dict get $p name] eq [dict get $p unit]} {
+        error "irc::mirror: -name [dict get $p name] is the unit's own name"
+    }
+    need_magic irc::mirror
+    set name [dict get $p name]
+    set g [mirror_geom $p $u]
+    set ckt [mirror_circuit $p $u $g]
+    set unit [dict get $p unit]
+    set stage ""; set tmp ""
+    if {[catch {
+        if {[lsearch -exact [magic::cellname list allcells] $unit] < 0} {
+            magic::addpath [file normalize $dir]
+        }
+        set stage [stage_begin $dir]
+        set tmp [lay_begin]
+        foreach pl [dict get $g places] {
+            lassign $pl inst x y
+            # lay_place puts the child's origin at (x, y)
+            lay_place $unit $inst [expr {$x - [lindex [dict get $u bbox] 0]}] [expr {$y - [lindex [dict get $u bbox] 1]}]
+        }
+        lay_draw [dict get $g rects]
+        lay_ports [dict get $g ports]
+        magic::property irc_cell mirror
+        lay_save $tmp $name $stage
+        set tmp ""
+        write_textviews_deep $stage $ckt
+        stage_commit $stage $dir
+    } err opts]} {
+        lay_abort $tmp
+        stage_abort $stage
+        return -options $opts $err
+    }
+    variable cells
+    dict set cells $name $ckt
+    return $name
+}
