@@ -51,6 +51,17 @@ proc ngs::run_all {jobs} {
     array unset running; array unset out
     set queue $jobs
     set t0 [clock milliseconds]
+    # development aid: IRC_ANALYSIS_REUSE=1 re-reads the previous logs instead
+    # of running ngspice again
+    if {[info exists ::env(IRC_ANALYSIS_REUSE)] && $::env(IRC_ANALYSIS_REUSE)} {
+        set res [dict create]
+        foreach job $jobs {
+            set fh [open [file join $build run [lindex $job 0] log.txt] r]
+            dict set res [lindex $job 0] [read $fh]; close $fh
+        }
+        puts "  ngspice: reused [llength $jobs] logs (IRC_ANALYSIS_REUSE)"
+        return $res
+    }
     while {[llength $queue] || [array size running]} {
         while {[llength $queue] && [array size running] < $maxjobs} {
             lassign [lindex $queue 0] name deck

@@ -42,7 +42,7 @@ proc pass::jobs {} {
 
 # pass::vsd(corner,T,vdd,k) = {J list} {VSD list}
 proc pass::analyse {} {
-    variable fingers; variable vdds; variable temps; variable vsd
+    variable fingers; variable vdds; variable temps; variable vsd; variable ronw_t
     set fh [open [file join $ngs::build pass_ronw.tsv] w]
     puts $fh "# pfet_01v8_lvt, gate at 0 V, source=bulk=VDD. Ron*W = VSD/J at J=1 uA/um (ohm*um)"
     puts $fh "w_finger\tL\tcorner\ttemp\tvdd\tRonW_ohm_um"

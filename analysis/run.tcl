@@ -1,0 +1,35 @@
+#!/usr/bin/env tclsh
+# run.tcl -- single entry point of the irradcell hand analysis (`make analysis`)
+#
+#   tclsh analysis/run.tcl        (from the repository root)
+#
+# Regenerates build/analysis/ (gm/ID, mismatch, mirror, pass-device and
+# curmon front-end tables), prints a row-by-row verdict against the brief's
+# specification table, checks that spec/curmon.spec carries the limits this
+# analysis arrives at, and writes docs/hand-analysis.md.
+# Needs PDK_ROOT (sky130A under it) and ngspice in PATH.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+cd $root
+foreach f {ngs char mismatch mirror pass curmon rows} { source [file join $here $f.tcl] }
+ngs::init $root
+
+set t0 [clock milliseconds]
+puts "== irradcell hand analysis (PDK_ROOT=$env(PDK_ROOT))"
+puts "-- phase 1: device characterisation, mismatch, mirror candidates, pass device"
+set outs [ngs::run_all [concat [char::jobs] [mm::jobs] [mir::jobs] [pass::jobs]]]
+char::analyse
+mm::analyse [dict get $outs mismatch]
+mir::analyse $outs
+pass::analyse
+cm::size_pass
+puts "-- phase 2: curmon front end at corners and Monte Carlo (pass finger w=$cm::wf([lindex $cm::Lpass 0]) um)"
+cm::analyse [ngs::run_all [cm::jobs]]
+
+rows::all
+set elapsed [expr {([clock milliseconds]-$t0)/1000.0}]
+rows::report [file join $root docs hand-analysis.md] $elapsed
+set rc [rows::check_spec [file join $root spec curmon.spec]]
+puts [format "== hand analysis done in %.1f s; tables in build/analysis/, report docs/hand-analysis.md" $elapsed]
+exit $rc

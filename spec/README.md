@@ -1,0 +1,57 @@
+# spec/ -- the specification table as data, the results format, the checker
+
+## curmon.spec
+
+One row per line, fields separated by ` | `, `#` starts a comment line:
+
+    id | description | brief_limit | our_limit | unit | kind | conditions | reason
+
+- `kind` is `max` (measured <= limit), `min` (measured >= limit) or `window`
+  (limits written `lo..hi`, measured inside, bounds included).
+- `brief_limit` is the brief's figure, printed beside ours; `-` where the brief
+  has no figure (yield_ci). `our_limit` is the one that is checked.
+- Every brief row stays. A limit differs from the brief's only with a written
+  reason (fixed at milestone 1 by `analysis/run.tcl`, see docs/hand-analysis.md;
+  run.tcl fails if this file and the analysis disagree).
+
+## Results format (every bench writes this)
+
+`build/results/<bench>.res`, one figure per line:
+
+    id | condition | value
+
+- `id`: a row id of curmon.spec.
+- `condition`: a short tag without ` | `, e.g. `tt_27C_1.20V`, `ss_mm_1.08V_run17`,
+  `ff_-40C_1.32V_drainXM3`.
+- `value`: a plain number in the row's unit (no suffixes: 20.3 for 20.3 mA
+  in a mA row; 2.1 for 2.1 % in a % row).
+- Blank lines and lines starting with `#` are ignored. Anything else that does
+  not parse is an error.
+
+Row definitions the benches must follow (units as in the spec):
+
+| id | figure |
+|---|---|
+| supply_range | the VDD of a run whose function check (start-up + trip) passed; a failed run writes no figure |
+| ratio_err_typ | abs(Iout/(4*Iin) - 1)*100, Iin = 100 nA, Vout = VDD/2 |
+| ratio_err_mc | same, one figure per MC run (the checker takes each; the worst decides) |
+| compliance_shift | (max - min of Iout over Vout = 0.30..VDD-0.30 V)/Iout(VDD/2)*100 at VDD = 1.08 V |
+| pass_drop | V(VDD pin) - V(VOUT pin) in mV at Iload = 10 mA |
+| trip_threshold | load current in mA at which ALARM crosses VDD/2 (slow ramp) |
+| trip_delay | ns from the load step 1 mA -> 40 mA to ALARM crossing VDD/2 |
+| deglitch | ns: the longest 1 mA -> 40 mA -> 1 mA pulse that leaves ALARM below VDD/2 |
+| set_immunity | max over struck drains of (max V(ALARM) - idle V(ALARM))/VDD*100 |
+| iq | uA into the VDD pin at Iload = 0, IREF from its own source |
+| area | mm2, bounding box of the curmon layout |
+| yield_ci | % of the 40 CI MC runs at ss_mm 1.08 V meeting every row |
+
+## check.tcl
+
+    tclsh spec/check.tcl ?-spec spec/curmon.spec? ?-require id1,id2,...? results.res ...
+
+Prints one line per figure: id, condition, brief's limit, our limit, measured,
+margin (positive = inside; for a window the distance to the nearer bound) and
+PASS/FAIL, then a summary. Exit status 1 on any FAIL, on an unparsable line
+(in a results file or the spec), on a result id that is not in the spec, or
+when a `-require`d id has no figure; 2 on usage errors.
+Tests: `tclsh tests/spec_check_test.tcl`.
