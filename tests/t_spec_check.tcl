@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# spec_check_test.tcl -- tests of spec/check.tcl on hand-written results sets
+# t_spec_check.tcl -- tests of spec/check.tcl on hand-written results sets
 # in tests/cases/spec/.  Prints PASS/FAIL per assertion; exits 1 on any FAIL.
 
 set root  [file dirname [file dirname [file normalize [info script]]]]

@@ -46,10 +46,12 @@ proc irc::writefile {path text} {
 # ---------------------------------------------------------------- SPICE
 proc irc::spice_mos_line {d} {
     set pre sky130_fd_pr__
-    return [format "X%s %s %s %s %s %s%s L=%s W=%s nf=%s m=%s" \
+    # mult= as well as m=: the kit's mismatch term scales with 1/sqrt(mult)
+    # (TOOLNOTES); netgen deletes mult and compares m.
+    return [format "X%s %s %s %s %s %s%s L=%s W=%s nf=%s m=%s mult=%s" \
         [dict get $d inst] [dict get $d d] [dict get $d g] [dict get $d s] \
         [dict get $d b] $pre [dict get $d dev] [um [dict get $d L]] \
-        [um [dict get $d W]] [dict get $d nf] [dict get $d m]]
+        [um [dict get $d W]] [dict get $d nf] [dict get $d m] [dict get $d m]]
 }
 
 proc irc::spice_text {ckt} {

@@ -54,4 +54,4 @@ margin (positive = inside; for a window the distance to the nearer bound) and
 PASS/FAIL, then a summary. Exit status 1 on any FAIL, on an unparsable line
 (in a results file or the spec), on a result id that is not in the spec, or
 when a `-require`d id has no figure; 2 on usage errors.
-Tests: `tclsh tests/spec_check_test.tcl`.
+Tests: `tclsh tests/t_spec_check.tcl`.
