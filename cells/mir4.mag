@@ -124,9 +124,9 @@ timestamp 1700000000
 transform 1 0 50446 0 1 282
 box -118 -282 8210 384
 << labels >>
-rlabel metal2 0 726 58656 790 0 IN
+rlabel metal2 0 726 100 790 0 IN
 port 1 nsew signal input
-rlabel metal2 0 850 58656 914 0 OUT
+rlabel metal2 0 850 100 914 0 OUT
 port 2 nsew signal output
 rlabel metal1 0 10 100 56 0 VSS
 port 3 nsew ground bidirectional

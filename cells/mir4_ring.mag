@@ -44,18 +44,18 @@ rect -133 -133 58789 -121
 rect 58823 -167 58835 1081
 rect -179 -179 58835 -167
 << metal2 >>
-rect 0 850 58656 914
-rect 0 726 58656 790
+rect 0 850 100 914
+rect 0 726 100 790
 use mir4  X1
 timestamp 1700000000
 transform 1 0 0 0 1 0
 box 0 0 58656 914
 << labels >>
-rlabel metal2 0 726 58656 790 0 IN
+rlabel metal2 0 726 100 790 0 IN
 port 1 nsew signal input
-rlabel metal2 0 850 58656 914 0 OUT
+rlabel metal2 0 850 100 914 0 OUT
 port 2 nsew signal output
-rlabel metal1 -179 -179 -121 1093 0 VSS
+rlabel metal1 -179 -179 -121 -79 0 VSS
 port 3 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX -200 -200 58856 1114

@@ -91,7 +91,7 @@ rlabel metal1 -50 119 -15 148 0 G
 port 2 nsew signal input
 rlabel metal1 3 -90 26 -60 0 S
 port 3 nsew signal bidirectional
-rlabel metal1 -53 -136 4099 -113 0 B
+rlabel metal1 -53 -136 -3 -113 0 B
 port 4 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX -59 -141 4105 192

@@ -13,6 +13,7 @@ if {[catch {
     cd $env(CELLDIR)
     load $env(CELL) -silent
     snap internal
+    box values 0 0 0 0
     proc ubox {x1 y1 x2 y2} { irc::lay_box $x1 $y1 $x2 $y2 }
     set fault $env(FAULT)
     set a [expr {[info exists env(FARGS)] ? $env(FARGS) : ""}]
@@ -55,7 +56,7 @@ if {[catch {
             set g [pairgeom]
             lassign [lindex [dict get $g gates] 0] gx1 gx2
             # a poly island left of the first gate, 0.10 um away (poly.2 needs 0.21)
-            ubox [expr {$gx1 - 0.10 - 0.15}] -1.0 [expr {$gx1 - 0.10}] -0.6
+            ubox [expr {$gx1 - 0.10 - 0.15}] -0.6 [expr {$gx1 - 0.10}] -0.1
             paint poly
         }
         m1_space {
@@ -65,6 +66,43 @@ if {[catch {
             }
             ubox $x1 [expr {$y2 + 0.07}] $x2 [expr {$y2 + 0.07 + 0.4}]
             paint metal1
+        }
+        open_net {
+            # cut the paint under NET's port label across its long axis, at its middle
+            lassign $a net layer
+            findlabel $net
+            select chunk $layer
+            lassign [select bbox] x1 y1 x2 y2
+            select clear
+            if {$x2 - $x1 >= $y2 - $y1} {
+                set xm [expr {($x1 + $x2) / 2}]
+                box values [expr {$xm - 60}] [expr {$y1 - 10}] [expr {$xm + 60}] [expr {$y2 + 10}]
+            } else {
+                set ym [expr {($y1 + $y2) / 2}]
+                box values [expr {$x1 - 10}] [expr {$ym - 60}] [expr {$x2 + 10}] [expr {$ym + 60}]
+            }
+            erase $layer
+            foreach v {via1 via2 viali} { erase $v }
+        }
+        short_nets {
+            # bridge the port labels of N1 and N2 with LAYER at the middle of their overlap
+            lassign $a n1 n2 layer
+            findlabel $n1
+            lassign [box values] ax1 ay1 ax2 ay2
+            findlabel $n2
+            lassign [box values] bx1 by1 bx2 by2
+            set xm [expr {(max($ax1, $bx1) + min($ax2, $bx2)) / 2}]
+            box values [expr {$xm - 30}] [expr {min($ay1, $by1)}] [expr {$xm + 30}] [expr {max($ay2, $by2)}]
+            paint $layer
+        }
+        ring_cut {
+            # delete a 1 um segment of the ring's left side (all its layers)
+            lassign $a width
+            select top cell
+            lassign [box values] x1 y1 x2 y2
+            set ym [expr {($y1 + $y2) / 2}]
+            box values [expr {$x1 - 10}] [expr {$ym - 100}] [expr {$x1 + round($width / 0.005) + 10}] [expr {$ym + 100}]
+            foreach l {psubdiff nsubdiff psubdiffcont nsubdiffcont locali viali metal1} { erase $l }
         }
         erase {
             lassign $a layers x1 y1 x2 y2

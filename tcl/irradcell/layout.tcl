@@ -56,6 +56,12 @@ proc irc::lay_ports {ports} {
     set i 0
     foreach p $ports {
         lassign $p name layer x1 y1 x2 y2 dir use
+        # The label covers only the first 0.5 um of a long wire: a label
+        # spanning a wire would rename both halves of a cut wire alike and
+        # ext2spice would merge them, hiding an open from LVS.
+        set lmax 0.5
+        if {$x2 - $x1 > $lmax && $x2 - $x1 >= $y2 - $y1} { set x2 [expr {$x1 + $lmax}] }
+        if {$y2 - $y1 > $lmax && $y2 - $y1 > $x2 - $x1} { set y2 [expr {$y1 + $lmax}] }
         lay_box $x1 $y1 $x2 $y2
         magic::label $name c $layer
         magic::port make [incr i]

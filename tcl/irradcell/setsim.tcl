@@ -127,9 +127,6 @@ proc irc::set_dexp_points {q tr tf at} {
 
 proc irc::set_dexp_charge {pts} {
     set qq 0.0
-    foreach {t1 i1} [lrange $pts 0 end-2] {t2 i2} [lrange $pts 2 end] {
-        if {$t2 eq ""} break
-    }
     set n [expr {[llength $pts] / 2}]
     for {set k 1} {$k < $n} {incr k} {
         set t1 [lindex $pts [expr {2*$k-2}]]; set i1 [lindex $pts [expr {2*$k-1}]]
@@ -157,7 +154,7 @@ proc irc::set_dexp_lines {args} {
     set body {}
     set line "+ "
     foreach {t i} $pts {
-        append line "[format %.7e $t] [format %.7e $i] "
+        append line "[format %.12e $t] [format %.6e $i] "
         if {[string length $line] > 200} { lappend body [string trimright $line]; set line "+ " }
     }
     if {$line ne "+ "} { lappend body [string trimright $line] }
