@@ -44,7 +44,7 @@ bench: check-env
 	@tclsh bench/run.tcl $(B) $(if $(FULL),full,short)
 
 yield: check-env
-	@tclsh bench/yield.tcl $(if $(RUN),-run $(RUN),-n $(or $(N),500))
+	@tclsh bench/yield.tcl $(if $(RUN),-run $(RUN),-n $(or $(N),500)) $(if $(PEX),-pex) $(if $(PROCESS),-process)
 
 faults: check-env
 	@tclsh flow/faults.tcl

@@ -11,13 +11,9 @@ proc usage {} {
     exit 2
 }
 
-proc split_fields {line} {
-    set parts {}
-    foreach p [split [string map [list " | " \x01] $line] \x01] { lappend parts [string trim $p] }
-    return $parts
-}
-
-proc isnum {x} { return [string is double -strict $x] }
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+proc isnum {x} { return [spec::isnum $x] }
+proc split_fields {line} { return [spec::split_fields $line] }
 
 set specfile [file join [file dirname [file normalize [info script]]] curmon.spec]
 set require {}
@@ -35,34 +31,9 @@ if {![file readable $specfile]} { puts stderr "ERROR: cannot read spec $specfile
 
 set errors 0
 # ---- spec
-set spec [dict create]
-set order {}
-set fh [open $specfile r]; set n 0
-foreach line [split [read $fh] \n] {
-    incr n
-    set t [string trim $line]
-    if {$t eq "" || [string index $t 0] eq "#"} continue
-    set f [split_fields $line]
-    if {[llength $f] != 8} { puts "ERROR: $specfile:$n: expected 8 fields, got [llength $f]"; incr errors; continue }
-    lassign $f id desc brief ours unit kind cond reason
-    switch -- $kind {
-        max - min {
-            if {![isnum $ours]} { puts "ERROR: $specfile:$n: our_limit '$ours' is not a number"; incr errors; continue }
-            set lim [list $ours]
-        }
-        window {
-            if {![regexp {^(\S+)\.\.(\S+)$} $ours -> lo hi] || ![isnum $lo] || ![isnum $hi] || $lo > $hi} {
-                puts "ERROR: $specfile:$n: window limit '$ours' is not lo..hi"; incr errors; continue
-            }
-            set lim [list $lo $hi]
-        }
-        default { puts "ERROR: $specfile:$n: kind '$kind' is not max, min or window"; incr errors; continue }
-    }
-    if {[dict exists $spec $id]} { puts "ERROR: $specfile:$n: duplicate id $id"; incr errors; continue }
-    dict set spec $id [dict create brief $brief ours $ours unit $unit kind $kind lim $lim]
-    lappend order $id
-}
-close $fh
+lassign [spec::load $specfile] spec order errs
+foreach e $errs { puts "ERROR: $e" }
+set errors [llength $errs]
 
 # ---- results
 set seen [dict create]
@@ -82,12 +53,7 @@ foreach file $files {
         lassign $f id cond val
         if {![dict exists $spec $id]} { puts "ERROR: $file:$n: id '$id' is not in the spec"; incr errors; continue }
         set s [dict get $spec $id]
-        set lim [dict get $s lim]
-        switch -- [dict get $s kind] {
-            max    { set margin [expr {[lindex $lim 0] - $val}] }
-            min    { set margin [expr {$val - [lindex $lim 0]}] }
-            window { set margin [expr {min($val - [lindex $lim 0], [lindex $lim 1] - $val)}] }
-        }
+        set margin [spec::margin $spec $id $val]
         set ok [expr {$margin >= 0}]
         if {$ok} { incr npass; set v PASS } else { incr nfail; set v FAIL }
         dict incr seen $id

@@ -1,0 +1,319 @@
+# Low-voltage yield: the share of Monte Carlo runs at 1.08 V on the slow
+# corner (ss_mm: per-device mismatch) that meet every row a run can measure.
+#
+#   tclsh bench/yield.tcl ?-n N? ?-run K? ?-pex? ?-process? ?-jobs J? ?-ci?
+#     -n N      samples 1..N (make yield: 500; CI: 40)
+#     -run K    re-run sample K alone and print its figures (make yield RUN=K)
+#     -pex      on the R+C extracted netlists instead of the schematic ones
+#     -process  second report: process variation too (library section mc
+#               with the mismatch switch on) instead of ss_mm
+#     -ci       hold the yield against yield_ci in spec/ (exit 1 below it)
+#
+# Sample k always uses seed 1000+k (setseed, then mc_source, before every
+# run), so a sample gives the same figures alone or inside a batch. Samples
+# are split into chunks, one ngspice process per chunk and measure, run on
+# every core; a sample whose simulation fails or prints no figure counts as
+# a failure and is listed, never dropped.
+#
+# Measures (per run): ratio_err_mc and compliance_shift (mir4), and those
+# registered by bench/yield_*.tcl (curmon rows). Not per run, and why:
+#   supply_range  a condition of every row, not a figure of a run
+#   ratio_err_typ the typical (no mismatch) figure by definition
+#   area          the layout's bounding box, not statistical
+#   set_immunity  one 27 fC strike per drain per sample is ~100 transients
+#                 a sample; it is held at corners by bench/set.tcl instead
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $::root bench lib.tcl]
+source [file join $::root spec lib.tcl]
+
+namespace eval yield {
+    variable measures {}
+    variable vdd 1.08
+    variable temp 27
+}
+
+# Register a measure: NAME, the spec ids it reports, and a proc
+# {seeds section pex} -> deck text printing "Y seed id value" lines and
+# "YDONE seed" after each sample.
+proc yield::measure {name ids deckproc} {
+    variable measures
+    dict set measures $name [dict create ids $ids deck $deckproc]
+}
+
+proc yield::section {process} {
+    return [expr {$process ? "mc" : "ss_mm"}]
+}
+
+proc yield::libline {section} {
+    set l ".lib [bench::modellib] $section\n"
+    if {$section eq "mc"} { append l ".param MC_MM_SWITCH=1\n" }
+    return $l
+}
+
+# The control loop shared by every measure: body uses $s (the seed's sample
+# number) and must echo its figures.
+proc yield::loop {seeds body} {
+    set c ".control\nset noaskquit\nforeach s [join $seeds { }]\n"
+    append c "  let seed = 1000 + \$s\n  setseed \$&seed\n  mc_source\n"
+    append c $body
+    append c "  echo \"YDONE \$s\"\nend\nquit\n.endc\n.end\n"
+    return $c
+}
+
+# ---------------------------------------------------------------- mir4
+proc yield::mir4_netlist {pex} {
+    set cell mir4
+    if {!$pex} { return [file join $::root cells $cell.spice] }
+    set out [file join [build_root] ext pex $cell $cell.pex.spice]
+    if {![file exists $out]} {
+        exec tclsh [file join $::root flow signoff.tcl] pex $cell [file join $::root cells]
+    }
+    return $out
+}
+
+proc yield::mir4_deck {seeds section pex} {
+    variable vdd; variable temp
+    set net [mir4_netlist $pex]
+    set mid [expr {$vdd / 2.0}]
+    set d "* yield: mir4 ratio and compliance\n[libline $section].include $net\n.temp $temp\n"
+    append d "Vdd vdd 0 $vdd\nIin vdd in 100n\nVo out 0 $mid\nXM in out 0 mir4\n"
+    set body "  op\n  let err = 100 * abs(-i(vo) / 400n - 1)\n"
+    append body "  echo \"Y \$s ratio_err_mc \$&err\"\n"
+    set imid [expr {round(($mid - 0.3) / 0.02)}]
+    append body "  dc Vo 0.3 [format %.2f [expr {$vdd - 0.3}]] 0.02\n"
+    append body "  let io = -i(vo)\n  let sh = 100 * (vecmax(io) - vecmin(io)) / io\[$imid\]\n"
+    append body "  echo \"Y \$s compliance_shift \$&sh\"\n"
+    return "$d[loop $seeds $body]"
+}
+
+yield::measure mir4 {ratio_err_mc compliance_shift} yield::mir4_deck
+
+# curmon measures, when their benches exist
+foreach f [glob -nocomplain -directory [file join $::root bench] yield_*.tcl] { source $f }
+
+# ---------------------------------------------------------------- runner
+proc yield::chunks {samples n} {
+    set out {}
+    set per [expr {max(1, int(ceil([llength $samples] / double($n))))}]
+    for {set i 0} {$i < [llength $samples]} {incr i $per} {
+        lappend out [lrange $samples $i [expr {$i + $per - 1}]]
+    }
+    return $out
+}
+
+proc yield::run {samples section pex jobs} {
+    variable measures
+    variable figs [dict create]
+    variable done 0
+    variable running 0
+    variable t0 [clock milliseconds]
+    variable total [expr {[llength $samples] * [dict size $measures]}]
+    set dir [bench::rundir yield]
+    set queue {}
+    set nchunk [expr {max($jobs, min(4 * $jobs, [llength $samples] / 5))}]
+    foreach m [dict keys $measures] {
+        set i 0
+        foreach ch [chunks $samples $nchunk] {
+            set tag ${m}_[incr i]
+            set deck [[dict get $measures $m deck] $ch $section $pex]
+            set fh [open [file join $dir $tag.cir] w]; puts $fh $deck; close $fh
+            lappend queue $tag
+        }
+    }
+    variable pending $queue
+    for {set j 0} {$j < $jobs} {incr j} { start_next $dir }
+    while {$running > 0} { vwait ::yield::running }
+    puts ""
+    return $figs
+}
+
+proc yield::start_next {dir} {
+    variable pending; variable running
+    if {![llength $pending]} return
+    set tag [lindex $pending 0]
+    set pending [lrange $pending 1 end]
+    set here [pwd]; cd $dir
+    set fh [open "|ngspice -b $tag.cir 2>@1" r]
+    cd $here
+    fconfigure $fh -blocking 0 -buffering line
+    incr running
+    fileevent $fh readable [list yield::reader $fh $dir $tag]
+}
+
+proc yield::reader {fh dir tag} {
+    variable figs; variable done; variable running
+    if {[gets $fh line] >= 0} {
+        if {[regexp {^Y (\d+) (\S+) (\S+)$} [string trim $line] -> s id v]} {
+            if {[string is double -strict $v]} { dict set figs $s $id $v }
+        } elseif {[regexp {^YDONE (\d+)} [string trim $line]]} {
+            incr done
+            variable total
+            if {$done % max(1, $total / 20) == 0 || $done == $total} { progress }
+        }
+        return
+    }
+    if {[eof $fh]} {
+        fileevent $fh readable {}
+        catch {close $fh}
+        start_next $dir
+        incr running -1
+    }
+}
+
+proc yield::progress {} {
+    variable done; variable total; variable t0
+    set el [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set eta [expr {$done ? $el * ($total - $done) / $done : 0}]
+    puts -nonewline [format "\r  %d/%d sample-measures done, %.0f s elapsed, ~%.0f s left   " $done $total $el $eta]
+    flush stdout
+}
+
+# Judge every sample against the spec: returns dict sample -> {ok failing-rows}.
+proc yield::judge {samples figs spec ids} {
+    set out [dict create]
+    foreach s $samples {
+        set fail {}
+        foreach id $ids {
+            if {![dict exists $figs $s $id]} { lappend fail "$id:no-figure"; continue }
+            if {[spec::margin $spec $id [dict get $figs $s $id]] < 0} { lappend fail $id }
+        }
+        dict set out $s $fail
+    }
+    return $out
+}
+
+# Wilson score interval, 95 %.
+proc yield::wilson {k n} {
+    if {$n == 0} { return {0 0} }
+    set z 1.959964
+    set p [expr {double($k) / $n}]
+    set den [expr {1 + $z*$z/$n}]
+    set c [expr {($p + $z*$z/(2.0*$n)) / $den}]
+    set h [expr {$z * sqrt($p*(1-$p)/$n + $z*$z/(4.0*$n*$n)) / $den}]
+    return [list [expr {100*max(0, $c - $h)}] [expr {100*min(1, $c + $h)}]]
+}
+
+proc yield::stats {vals} {
+    set n [llength $vals]
+    set m [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
+    set v 0.0
+    foreach x $vals { set v [expr {$v + ($x - $m)**2}] }
+    return [list $m [expr {$n > 1 ? sqrt($v / ($n - 1)) : 0}]]
+}
+
+# ---------------------------------------------------------------- main
+set n 40; set one ""; set pex 0; set process 0; set jobs [bench::nproc]; set ci 0
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        -n { set n [lindex $argv [incr i]] }
+        -run { set one [lindex $argv [incr i]] }
+        -pex { set pex 1 }
+        -process { set process 1 }
+        -jobs { set jobs [lindex $argv [incr i]] }
+        -ci { set ci 1 }
+        default { fail 2 "yield: unknown argument [lindex $argv $i]" }
+    }
+}
+check_env {ngspice}
+lassign [spec::load [file join $::root spec curmon.spec]] spec order errs
+if {[llength $errs]} { fail 2 "spec: [join $errs {; }]" }
+set samples [expr {$one ne "" ? [list $one] : [lsearch -all -inline -not [lrange [string repeat "x " [expr {$n+1}]] 0 $n] {}]}]
+if {$one eq ""} {
+    set samples {}
+    for {set k 1} {$k <= $n} {incr k} { lappend samples $k }
+}
+set section [yield::section $process]
+set ids {}
+dict for {m d} $yield::measures { lappend ids {*}[dict get $d ids] }
+set t0 [clock seconds]
+puts "yield: [llength $samples] samples, $section, [format %.2f $yield::vdd] V, $yield::temp C, [expr {$pex ? "R+C extracted" : "schematic"}] netlists, $jobs jobs"
+puts "  rows per run: [join $ids {, }]"
+set figs [yield::run $samples $section $pex $jobs]
+set verdict [yield::judge $samples $figs $spec $ids]
+set secs [expr {[clock seconds] - $t0}]
+
+if {$one ne ""} {
+    puts "sample $one (seed [expr {1000 + $one}]):"
+    foreach id $ids {
+        set v [expr {[dict exists $figs $one $id] ? [dict get $figs $one $id] : "no figure"}]
+        set m [expr {[string is double -strict $v] ? [format %.4g [spec::margin $spec $id $v]] : "-"}]
+        puts [format "  %-18s %12s  margin %s %s" $id $v $m [dict get $spec $id unit]]
+    }
+    set f [dict get $verdict $one]
+    puts "  [expr {[llength $f] ? "FAILS: [join $f {, }]" : "meets every row"}]"
+    exit [expr {[llength $f] ? 1 : 0}]
+}
+
+# every sample's figures, for inspection and for re-runs of one sample
+set fh [open [file join [bdir results] yield_samples.tsv] w]
+puts $fh "sample\tseed\t[join $ids \t]\tfailing"
+foreach s $samples {
+    set row [list $s [expr {1000 + $s}]]
+    foreach id $ids { lappend row [expr {[dict exists $figs $s $id] ? [dict get $figs $s $id] : "-"}] }
+    lappend row [join [dict get $verdict $s] ,]
+    puts $fh [join $row \t]
+}
+close $fh
+
+set good 0; set rowfail [dict create]; set simfail {}
+dict for {s f} $verdict {
+    if {![llength $f]} { incr good }
+    foreach r $f {
+        if {[string match *:no-figure $r]} { lappend simfail $s }
+        dict incr rowfail [lindex [split $r :] 0]
+    }
+}
+set simfail [lsort -unique -integer $simfail]
+set N [llength $samples]
+set y [expr {100.0 * $good / $N}]
+lassign [yield::wilson $good $N] lo hi
+set rep ""
+append rep "# Low-voltage yield ([expr {$process ? "process + mismatch, section mc" : "mismatch, section ss_mm"}])\n\n"
+append rep "Generated by `tclsh bench/yield.tcl -n $N[expr {$pex ? " -pex" : ""}][expr {$process ? " -process" : ""}]` "
+append rep "(`make yield`), $N samples (seeds 1001..[expr {1000 + $N}]), VDD [format %.2f $yield::vdd] V, $yield::temp C, "
+append rep "[expr {$pex ? "R+C extracted" : "schematic"}] netlists, $jobs jobs, $secs s.\n\n"
+append rep "**Yield: [format %.1f $y] % ($good of $N), 95 % interval [format %.1f $lo] .. [format %.1f $hi] % (Wilson).**\n\n"
+append rep "Failed simulations (counted as failures): [expr {[llength $simfail] ? [join $simfail {, }] : "none"}].\n\n"
+append rep "| row | failing runs | mean | sigma | worst | our limit | worst margin | unit |\n|---|---|---|---|---|---|---|---|\n"
+set ranked [lsort -decreasing -integer -index 1 [lmap id $ids {list $id [expr {[dict exists $rowfail $id] ? [dict get $rowfail $id] : 0}]}]]
+foreach r $ranked {
+    lassign $r id nf
+    set vals {}
+    dict for {s d} $figs { if {[dict exists $d $id]} { lappend vals [dict get $d $id] } }
+    if {![llength $vals]} { append rep "| $id | $nf | - | - | - | - | - | |\n"; continue }
+    lassign [yield::stats $vals] m sd
+    set worst [lindex $vals 0]; set wm [spec::margin $spec $id $worst]
+    foreach v $vals { set mg [spec::margin $spec $id $v]; if {$mg < $wm} { set wm $mg; set worst $v } }
+    append rep [format "| %s | %d | %.4g | %.3g | %.4g | %s | %.4g | %s |\n" $id $nf $m $sd $worst \
+        [dict get $spec $id ours] $wm [dict get $spec $id unit]]
+}
+# histogram of the trip threshold (or of the first row when curmon has no measure yet)
+set hid [expr {"trip_threshold" in $ids ? "trip_threshold" : [lindex $ids 0]}]
+set vals {}
+dict for {s d} $figs { if {[dict exists $d $hid]} { lappend vals [dict get $d $hid] } }
+if {[llength $vals]} {
+    set lo [tcl::mathfunc::min {*}$vals]; set hi [tcl::mathfunc::max {*}$vals]
+    set nb 12; set w [expr {($hi - $lo) / $nb}]; if {$w <= 0} { set w 1e-9 }
+    set bins [lrepeat $nb 0]
+    foreach v $vals { set b [expr {min($nb - 1, int(($v - $lo) / $w))}]; lset bins $b [expr {[lindex $bins $b] + 1}] }
+    set mx [tcl::mathfunc::max {*}$bins]
+    append rep "\nHistogram of $hid ([dict get $spec $hid unit]), limit [dict get $spec $hid ours]:\n\n```\n"
+    for {set b 0} {$b < $nb} {incr b} {
+        append rep [format "%9.4g | %-40s %d\n" [expr {$lo + ($b + 0.5) * $w}] \
+            [string repeat # [expr {int(40.0 * [lindex $bins $b] / max(1, $mx))}]] [lindex $bins $b]]
+    }
+    append rep "```\n"
+}
+append rep "\nRows not evaluated per run: supply_range (a condition), ratio_err_typ (typical only), area (layout), set_immunity (held at corners by the set bench: ~100 transients per sample).\n"
+puts $rep
+set out [file join [bdir results] yield[expr {$pex ? "_pex" : ""}][expr {$process ? "_process" : ""}]_$N.md]
+set fh [open $out w]; puts -nonewline $fh $rep; close $fh
+if {$N >= 500} {
+    set fh [open [file join $::root docs yield[expr {$process ? "-process" : ""}].md] w]; puts -nonewline $fh $rep; close $fh
+}
+# the figure the checker holds (CI form)
+bench::result yield_ci "ss_mm 1.08V $N runs[expr {$pex ? " pex" : ""}]" [format %.2f $y]
+set res [bench::write_results yield[expr {$pex ? "_pex" : ""}][expr {$process ? "_process" : ""}]]
+if {$ci} { exit [bench::check [list $res]] }
+exit 0
