@@ -4,17 +4,35 @@
 # against spec/ by spec/check.tcl. B=all runs every bench in turn.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench lib.tcl]
+# PEX=1 (make bench B=x PEX=1): the curmon benches run on the R+C extracted
+# layout (extracted first if needed), results go to NAME_post.res.
 lassign $argv which form
 if {$form eq ""} { set form short }
 check_env {ngspice}
+set pex [expr {[info exists env(PEX)] && $env(PEX) ne "" && $env(PEX) ne "0"}]
+proc uses_netlist_switch {f} {
+    set fh [open $f]; set t [read $fh]; close $fh
+    return [expr {[string match *curmon_lib* $t] || [string match *IRC_NETLIST* $t]}]
+}
 if {$which eq "all"} {
     set names {}
     foreach f [lsort [glob -directory [file join $root bench] *.tcl]] {
         set n [file rootname [file tail $f]]
-        if {$n ni {lib run yield}} { lappend names $n }
+        if {$n in {lib run yield curmon_lib} || [string match yield_* $n]} continue
+        if {$pex && ![uses_netlist_switch $f]} continue
+        lappend names $n
     }
 } else {
     set names [list $which]
+}
+if {$pex} {
+    set net [file join [build_root] ext pex curmon curmon.pex.spice]
+    if {![file exists $net]} {
+        if {[catch {exec tclsh [file join $root flow signoff.tcl] pex curmon [file join $root cells] 2>@1} out]} {
+            fail 2 "PEX=1: extraction of curmon failed: $out"
+        }
+    }
+    set env(IRC_NETLIST) $net
 }
 set bad 0
 foreach n $names {
@@ -27,7 +45,7 @@ foreach n $names {
         set bad 1
         continue
     }
-    set res [bench::write_results $n]
+    set res [bench::write_results [expr {$pex ? "${n}_post" : $n}]]
     if {[bench::check [list $res]]} { set bad 1 }
 }
 exit $bad
