@@ -41,7 +41,7 @@ analysis: check-env
 	@tclsh analysis/run.tcl
 
 bench: check-env
-	@tclsh bench/run.tcl $(B) $(if $(FULL),full,short)
+	@PEX=$(PEX) tclsh bench/run.tcl $(B) $(if $(FULL),full,short)
 
 yield: check-env
 	@tclsh bench/yield.tcl $(if $(RUN),-run $(RUN),-n $(or $(N),500)) $(if $(PEX),-pex) $(if $(PROCESS),-process)

@@ -5,7 +5,7 @@ namespace eval irc {
     variable version 0.1
     variable libdir [file dirname [file normalize [info script]]]
 }
-foreach f {rules util views layout pair mirror ring block setsim xschem checks} {
+foreach f {rules util views layout pair mirror ring passarray mimcap logic block block_layout setsim xschem checks} {
     set p [file join $irc::libdir $f.tcl]
     if {[file exists $p]} { source $p }
 }

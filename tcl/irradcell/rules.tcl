@@ -119,3 +119,42 @@ namespace eval irc {
     dict set pitch ring_wmin     0.33
     dict set pitch ring_pitch    2.00
 }
+
+# Pitches of the pass array (irc::passarray), um. Rows alternate normal and
+# flipped so neighbours share a drain bus (with the gate bar under it) or a
+# source bus (with the n-tap strip under it).
+#  pa_sgap:     diffusion edge to the source bus (m1 S columns run down into it)
+#  pa_bus_h:    height of a metal1/metal2 row bus
+#  pa_bar_gap:  diffusion top to the gate bar (dummy poly end 0.13 + poly space 0.21)
+#  pa_bar_h:    gate bar height (polycont 0.17 + 2 x 0.05)
+#  pa_pad_x:    diffusion end to the gate-bar contact (outer edge of its licon)
+#  pa_gstrap_w: metal1 gate strap width at each side
+#  pa_strap_w, pa_strap_gap: metal3 vertical source/drain straps
+#  pa_pin_h:    metal3 pin bus height (S at the bottom, D at the top)
+#  pa_pin_gap:  outermost row bus to the pin bus
+#  via2, via2_ext, via3, m3_space: kit minimums (via2.1a+2*via2.4, met3.2, ...)
+#  pa_dpc_y:    dummy gate contact below the diffusion (licon to diff 0.19)
+namespace eval irc {
+    dict set pitch pa_sgap     0.60
+    dict set pitch pa_bus_h    0.50
+    dict set pitch pa_bar_gap  0.34
+    dict set pitch pa_bar_h    0.27
+    dict set pitch pa_pad_x    0.43
+    dict set pitch pa_gstrap_w 0.40
+    dict set pitch pa_strap_w  1.20
+    dict set pitch pa_strap_gap 0.40
+    dict set pitch pa_pin_h    2.00
+    dict set pitch pa_pin_gap  0.40
+    dict set pitch pa_dpc_y    0.235
+    dict set pitch pa_track_h  0.32
+    dict set pitch pa_sense_h  0.50
+    dict set rule via2     0.28
+    dict set rule via2_ext 0.10
+    dict set rule via3     0.32
+    dict set rule m3_space 0.30
+    dict set rule m4_space 0.30
+    # sheet resistance (ohm/sq, kit typical) for the strap budget
+    dict set rule rsh_m1 0.125
+    dict set rule rsh_m2 0.125
+    dict set rule rsh_m3 0.047
+}
