@@ -4,6 +4,7 @@
 
 set ::root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $::root flow tools.tcl]
+lappend auto_path [file join $::root tcl]
 
 namespace eval bench {
     variable results {}
