@@ -18,7 +18,8 @@ if {$which eq "all"} {
     set names {}
     foreach f [lsort [glob -directory [file join $root bench] *.tcl]] {
         set n [file rootname [file tail $f]]
-        if {$n in {lib run yield curmon_lib} || [string match yield_* $n]} continue
+        set fh [open $f]; set t [read $fh]; close $fh
+        if {![regexp "\nproc run_$n " $t]} continue
         if {$pex && ![uses_netlist_switch $f]} continue
         lappend names $n
     }

@@ -8,7 +8,9 @@ check_env {ngspice}
 set names {}
 foreach f [lsort [glob -directory [file join $::root bench] *.tcl]] {
     set n [file rootname [file tail $f]]
-    if {$n in {lib run yield curmon_lib} || [string match yield_* $n]} continue
+    # a bench is a file that defines run_NAME (lib, plot, yield helpers are not)
+    set fh [open $f]; set t [read $fh]; close $fh
+    if {![regexp "\nproc run_$n " $t]} continue
     lappend names $n
 }
 set par 3
