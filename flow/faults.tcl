@@ -85,10 +85,10 @@ proc plant {dir what} {
 proc run_check {check top dir tag} {
     switch -glob $check {
         drc - lvs {
-            set row [lindex [signoff_cells $top $dir faults_$tag] 0]
+            set row [lindex [signoff_cells $top $dir faults/chk_$tag] 0]
             lassign $row cell n a b
             if {$check eq "drc"} {
-                set f [file join [bdir faults_$tag] $top.drc.txt]
+                set f [file join [bdir faults chk_$tag] $top.drc.txt]
                 set why ""
                 if {[file exists $f]} {
                     set fh [open $f]; set txt [read $fh]; close $fh
@@ -106,7 +106,7 @@ proc run_check {check top dir tag} {
         }
         spec:* {
             set bench [string range $check 5 end]
-            set rc [catch {exec env IRC_NETLIST=[file join $dir $top.spice] BUILD=[bdir faults_$tag b] \
+            set rc [catch {exec env IRC_NETLIST=[file join $dir $top.spice] BUILD=[bdir faults chk_$tag b] \
                 tclsh [file join $::root bench run.tcl] $bench short 2>@1} out]
             set msg [lindex [lsearch -all -inline -regexp [split $out \n] {FAIL}] 0]
             return [list $rc [string range [expr {$msg eq "" ? "no FAIL" : [string trim $msg]}] 0 100]]
