@@ -8,7 +8,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 CELLDIR  ?= $(ROOT)/cells
 B        ?= all
 
-.PHONY: all cells signoff test drc lvs pex analysis bench yield faults ringcheck check-env clean
+.PHONY: all cells signoff test drc lvs pex kdrc analysis bench yield faults ringcheck check-env clean
 
 all: cells signoff
 
@@ -33,6 +33,9 @@ lvs: check-env
 	@tclsh flow/signoff.tcl lvs $(CELL) $(CELLDIR)
 pex: check-env
 	@tclsh flow/signoff.tcl pex $(CELL) $(CELLDIR)
+
+kdrc: check-env
+	@tclsh flow/kdrc.tcl $(CELL) $(CELLDIR)
 
 ringcheck: check-env
 	@tclsh flow/ringcheck.tcl $(CELL) $(CELLDIR)
