@@ -26,6 +26,13 @@
 # Rows > 1 are joined by metal1 risers beyond the row ends (IN, OUT at the
 # right, the rail at the left).
 #
+# Several outputs: -ratio A:B1:B2:...:Bn (up to 8 outputs) gives pins IN
+# OUT1..OUTn; the units of output k carry the letter of group k (A = input,
+# B = OUT1, C = OUT2, ...) in the sequence, one metal2 track per output
+# above each row (IN lowest). ABBA needs at most one odd group; ABAB
+# interleaves all groups; a literal string of the letters is taken as is.
+# With two groups (A:B) the pins stay IN OUT, as before.
+#
 # The unit must be a pair cell: made by irc::pair in this session, or a
 # NAME.mag + NAME.spice pair cell (pins D G S B, two series devices) in -dir.
 
@@ -43,15 +50,47 @@ proc irc::mirror_spec {} {
 
 # Parse "A:B" into {A B}.
 proc irc::mirror_ratio {s} {
-    if {![regexp {^\s*(\d+)\s*:\s*(\d+)\s*$} $s -> a b]} {
-        error "irc::mirror: -ratio '$s' does not parse: give A:B with positive integers, e.g. 1:4"
+    if {![regexp {^\s*\d+\s*(:\s*\d+\s*)+$} $s]} {
+        error "irc::mirror: -ratio '$s' does not parse: give A:B (or A:B1:B2:... for several outputs) with positive integers, e.g. 1:4"
     }
-    scan $a %d a; scan $b %d b
-    if {$a < 1 || $b < 1 || $a > 64 || $b > 64} {
-        error "irc::mirror: -ratio '$s': both sides must be integers 1..64"
+    set parts {}
+    foreach x [split $s :] { scan [string trim $x] %d v; lappend parts $v }
+    if {[llength $parts] > 9} {
+        error "irc::mirror: -ratio '$s': at most 8 outputs (allowed A:B1:...:B8)"
     }
-    return [list $a $b]
+    foreach v $parts {
+        if {$v < 1 || $v > 64} {
+            if {[llength $parts] == 2} {
+                error "irc::mirror: -ratio '$s': both sides must be integers 1..64"
+            }
+            error "irc::mirror: -ratio '$s': every part must be an integer 1..64"
+        }
+    }
+    return $parts
 }
+
+# Spread groups of the given counts over sum(counts) slots, as evenly as
+# possible (each slot goes to the group furthest behind its share).
+proc irc::spread_n {counts} {
+    set n 0
+    foreach c $counts { incr n $c }
+    set got [lrepeat [llength $counts] 0]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set best -1; set bestd -1e9
+        for {set g 0} {$g < [llength $counts]} {incr g} {
+            set c [lindex $counts $g]
+            if {[lindex $got $g] >= $c} { continue }
+            set d [expr {($i + 1) * double($c) / $n - [lindex $got $g]}]
+            if {$d > $bestd + 1e-9} { set best $g; set bestd $d }
+        }
+        lset got $best [expr {[lindex $got $best] + 1}]
+        lappend out $best
+    }
+    return $out
+}
+
+proc irc::mirror_letters {n} { return [lrange {A B C D E F G H I} 0 [expr {$n - 1}]] }
 
 # Spread k marks evenly over n slots (Bresenham); returns a 0/1 list.
 proc irc::spread {k n} {
@@ -65,6 +104,12 @@ proc irc::spread {k n} {
 # The unit sequence (string of A/B, row-major) for a pattern; errors name
 # why the pattern cannot hold the ratio.
 proc irc::mirror_sequence {pattern na nb rows} {
+    return [mirror_sequence_n $pattern [list $na $nb] $rows]
+}
+
+proc irc::mirror_sequence_n {pattern counts rows} {
+    if {[llength $counts] > 2} { return [mirror_sequence_multi $pattern $counts $rows] }
+    lassign $counts na nb
     set n [expr {$na + $nb}]
     set cmd irc::mirror
     if {$n % $rows} {
@@ -105,6 +150,51 @@ proc irc::mirror_sequence {pattern na nb rows} {
             set ca [regexp -all A $p]; set cb [regexp -all B $p]
             if {$ca != $na || $cb != $nb} {
                 error "$cmd: -pattern $pattern cannot hold ratio $na:$nb: it has $ca A and $cb B units"
+            }
+            return $p
+        }
+    }
+}
+
+# Sequence for three or more groups (A = input, B.. = outputs).
+proc irc::mirror_sequence_multi {pattern counts rows} {
+    set cmd irc::mirror
+    set letters [mirror_letters [llength $counts]]
+    set rs [join $counts :]
+    set n 0
+    foreach c $counts { incr n $c }
+    if {$n % $rows} {
+        error "$cmd: -pattern $pattern cannot hold ratio $rs in $rows rows: $n units do not split into $rows equal rows"
+    }
+    set cols [expr {$n / $rows}]
+    switch -- [string toupper $pattern] {
+        ABBA {
+            set odd {}
+            foreach c $counts l $letters { if {$c % 2} { lappend odd $l } }
+            if {[llength $odd] > 1} {
+                error "$cmd: -pattern ABBA cannot hold ratio $rs: groups [join $odd {, }] are odd, no common-centroid arrangement exists (use even counts, -pattern ABAB or a literal pattern)"
+            }
+            if {[llength $odd] == 1 && ($rows % 2 == 0 || $cols % 2 == 0)} {
+                error "$cmd: -pattern ABBA cannot hold ratio $rs in $rows rows of $cols: the odd group needs the centre unit (odd rows and odd row length)"
+            }
+            set h ""
+            foreach g [spread_n [lmap c $counts {expr {$c / 2}}]] { append h [lindex $letters $g] }
+            return "$h[lindex $odd 0][string reverse $h]"
+        }
+        ABAB {
+            set seq ""
+            foreach g [spread_n $counts] { append seq [lindex $letters $g] }
+            return $seq
+        }
+        default {
+            set p [string toupper $pattern]
+            if {![regexp "^\[[join $letters {}]\]+\$" $p]} {
+                error "$cmd: -pattern '$pattern' not allowed: ABBA, ABAB or a string of the letters [join $letters {}]"
+            }
+            set have {}
+            foreach l $letters { lappend have [regexp -all $l $p] }
+            if {$have ne $counts} {
+                error "$cmd: -pattern $pattern cannot hold ratio $rs: it has [join $have :] units of [join $letters :]"
             }
             return $p
         }
@@ -180,8 +270,11 @@ proc irc::mirror_unit {unit dir} {
 
 proc irc::mirror_params {argl} {
     set p [parseargs irc::mirror [mirror_spec] $argl]
-    lassign [mirror_ratio [dict get $p ratio]] na nb
-    set seq [mirror_sequence [dict get $p pattern] $na $nb [dict get $p rows]]
+    set counts [mirror_ratio [dict get $p ratio]]
+    lassign $counts na nb
+    set seq [mirror_sequence_n [dict get $p pattern] $counts [dict get $p rows]]
+    dict set p counts $counts
+    dict set p nout [expr {[llength $counts] - 1}]
     if {![ongrid [dict get $p spacing]]} { error "irc::mirror: -spacing [dict get $p spacing] is off the 0.005 um grid" }
     dict set p na $na
     dict set p nb $nb
@@ -203,7 +296,10 @@ proc irc::mirror_geom {p u} {
     set cols [expr {[string length $seq] / $rows}]
     set ncol [expr {$cols + 2*$dummies}]
     set rowlen [expr {$ncol * $uw + ($ncol - 1) * $spacing}]
-    set chan [expr {[pitch mir_clear] + 2*$tw + [pitch mir_track_gap]}]
+    set nt [expr {$nout + 1}]
+    set chan [expr {[pitch mir_clear] + $nt*$tw + ($nt - 1)*[pitch mir_track_gap]}]
+    set glet [mirror_letters $nt]
+    set outname [expr {$nout == 1 ? [list OUT] : [lmap i [lrange {1 2 3 4 5 6 7 8} 0 [expr {$nout - 1}]] {set x OUT$i}]}]
     set rowpitch [expr {$uh + $chan + [pitch mir_row_gap]}]
     set rects {}; set places {}; set devs {}
     # unit port rect relative to its bbox lower-left, shifted to (x, y)
@@ -213,38 +309,45 @@ proc irc::mirror_geom {p u} {
         dict set rel $k [list [expr {$a - $bx1}] [expr {$b - $by1}] [expr {$c - $bx1}] [expr {$d - $by1}]]
     }
     set sh {{r x y} {lassign $r a b c d; list [expr {$a+$x}] [expr {$b+$y}] [expr {$c+$x}] [expr {$d+$y}]}}
-    set ia 0; set ib 0; set id 0
+    set cnt [dict create]
+    set dpre [expr {$nout == 1 ? "XD" : "XZ"}]
     set x1row 0.0; set x2row $rowlen
     set multi [expr {$rows > 1}]
     set xin [expr {$x2row + [pitch mir_side]}]
-    set xout [expr {$xin + $vw + 0.40 + [pitch mir_side]}]
+    set xstep [expr {$vw + 0.40 + [pitch mir_side]}]
     set xrail [expr {$x1row - [pitch mir_side] - $vw}]
     set tracks {}
     for {set row 0} {$row < $rows} {incr row} {
         set y0 [expr {$row * $rowpitch}]
-        set letters [string range $seq [expr {$row*$cols}] [expr {($row+1)*$cols - 1}]]
-        set line "[string repeat D $dummies]$letters[string repeat D $dummies]"
-        set tin1 [expr {$y0 + $uh + [pitch mir_clear]}]
-        set tin2 [expr {$tin1 + $tw}]
-        set tout1 [expr {$tin2 + [pitch mir_track_gap]}]
-        set tout2 [expr {$tout1 + $tw}]
-        set tinx2 [expr {$multi ? $xin + $vw + 0.1 : $x2row}]
-        set toutx2 [expr {$multi ? $xout + $vw + 0.1 : $x2row}]
+        set rowseq [string range $seq [expr {$row*$cols}] [expr {($row+1)*$cols - 1}]]
+        set line "[string repeat - $dummies]$rowseq[string repeat - $dummies]"
+        # track t (0 = IN, t = OUTt) y range, and its right end
+        set ty {}
+        for {set t 0} {$t < $nt} {incr t} {
+            set t1 [expr {$y0 + $uh + [pitch mir_clear] + $t * ($tw + [pitch mir_track_gap])}]
+            lappend ty [list $t1 [expr {$t1 + $tw}]]
+        }
         # tap strip: diffusion fill between units, metal1 along the whole row
         lassign [apply $sh [dict get $rel B] 0 $y0] - ty1 - ty2
         set railx1 [expr {$multi ? $xrail : $x1row}]
         lappend rects [list metal1 $railx1 $ty1 $x2row $ty2]
         if {$row == 0} { set railport [list $railx1 $ty1 [expr {$railx1 + 0.5}] $ty2] }
-        lappend rects [list metal2 $x1row $tin1 $tinx2 $tin2]
-        lappend rects [list metal2 $x1row $tout1 $toutx2 $tout2]
-        lappend tracks [list $x1row $tin1 $tinx2 $tin2] [list $x1row $tout1 $toutx2 $tout2]
+        for {set t 0} {$t < $nt} {incr t} {
+            lassign [lindex $ty $t] t1 t2
+            set tx2 [expr {$multi ? $xin + $t * $xstep + $vw + 0.1 : $x2row}]
+            lappend rects [list metal2 $x1row $t1 $tx2 $t2]
+            lappend tracks [list $x1row $t1 $tx2 $t2]
+        }
         for {set k 0} {$k < $ncol} {incr k} {
             set x [expr {$k * ($uw + $spacing)}]
             set c [string index $line $k]
-            switch $c {
-                A { set inst XA[incr ia]; set dnet IN; set gnet IN }
-                B { set inst XB[incr ib]; set dnet OUT; set gnet IN }
-                D { set inst XD[incr id]; set dnet $rail; set gnet $rail }
+            if {$c eq "-"} {
+                dict incr cnt -; set inst $dpre[dict get $cnt -]; set dnet $rail; set gnet $rail
+            } else {
+                set gi [lsearch -exact $glet $c]
+                dict incr cnt $c; set inst X$c[dict get $cnt $c]
+                set gnet IN
+                set dnet [expr {$gi == 0 ? "IN" : [lindex $outname [expr {$gi - 1}]]}]
             }
             lappend places [list $inst $x $y0]
             lappend devs [list $inst $dnet $gnet]
@@ -253,30 +356,30 @@ proc irc::mirror_geom {p u} {
             lassign [apply $sh [dict get $rel S] $x $y0] sx1 sy1 sx2 sy2
             # S bus to tap
             lappend rects [list metal1 $sx1 $ty1 $sx2 [expr {$sy1 + 0.05}]]
-            if {$c eq "D"} {
+            if {$c eq "-"} {
                 lappend rects [list metal1 $gx1 $ty1 [expr {$gx1 + $vw}] $dy2]
                 lappend rects [list metal1 $gx1 $dy1 $dx2 $dy2]
                 continue
             }
-            # G riser to the IN track, D riser to IN (A) or OUT (B)
+            # G riser to the IN track, D riser to IN (A) or its output track
             set gcx [expr {$gx1 + $vw / 2.0}]
             set dcx [expr {$dx2 - $vw / 2.0}]
-            lappend rects {*}[mirror_riser $gcx $gy1 $tin1 $tin2]
-            if {$c eq "A"} {
-                lappend rects {*}[mirror_riser $dcx $dy1 $tin1 $tin2]
-            } else {
-                lappend rects {*}[mirror_riser $dcx $dy1 $tout1 $tout2]
-            }
+            lappend rects {*}[mirror_riser $gcx $gy1 {*}[lindex $ty 0]]
+            lappend rects {*}[mirror_riser $dcx $dy1 {*}[lindex $ty $gi]]
         }
         if {$multi} {
-            lappend rects {*}[mirror_riser [expr {$xin + $vw/2.0}] [expr {$tin1}] $tin1 $tin2]
-            lappend rects {*}[mirror_riser [expr {$xout + $vw/2.0}] [expr {$tout1}] $tout1 $tout2]
+            for {set t 0} {$t < $nt} {incr t} {
+                set xt [expr {$xin + $t * $xstep}]
+                lassign [lindex $ty $t] t1 t2
+                lappend rects {*}[mirror_riser [expr {$xt + $vw/2.0}] $t1 $t1 $t2]
+                if {$row > 0} {
+                    lappend rects [list metal1 $xt [lindex $last $t] [expr {$xt + $vw}] $t2]
+                }
+            }
             if {$row > 0} {
-                lappend rects [list metal1 $xin $inlast [expr {$xin + $vw}] $tin2]
-                lappend rects [list metal1 $xout $outlast [expr {$xout + $vw}] $tout2]
                 lappend rects [list metal1 $xrail $raillast [expr {$xrail + $vw}] $ty2]
             }
-            set inlast $tin1; set outlast $tout1; set raillast $ty1
+            set last [lmap q $ty {lindex $q 0}]; set raillast $ty1
         }
     }
     # p units: one nwell over the whole array (the units' wells merge)
@@ -287,14 +390,13 @@ proc irc::mirror_geom {p u} {
         set rects [linsert $rects 0 [list nwell [expr {$nx1 - $bx1}] [expr {$ny1 - $by1}] \
             [expr {$rowlen - ($bx2 - $nx2)}] $ytop]]
     }
-    lassign [lindex $tracks 0] a b c d
-    lassign [lindex $tracks 1] e f g h
-    set ports [list \
-        [list IN metal2 $a $b $c $d in signal] \
-        [list OUT metal2 $e $f $g $h out signal] \
-        [list $rail metal1 {*}$railport inout [expr {$type eq "n" ? "ground" : "power"}]]]
+    set ports [list [list IN metal2 {*}[lindex $tracks 0] in signal]]
+    foreach o $outname t [lrange $tracks 1 $nout] {
+        lappend ports [list $o metal2 {*}$t out signal]
+    }
+    lappend ports [list $rail metal1 {*}$railport inout [expr {$type eq "n" ? "ground" : "power"}]]
     return [dict create rects $rects ports $ports places $places devs $devs rail $rail \
-        bbox [bbox_of $rects]]
+        outs $outname bbox [bbox_of $rects]]
 }
 
 # A metal1 riser at centre x cx from y1 up to a metal2 track (ty1..ty2), with
@@ -325,7 +427,10 @@ proc irc::mirror_circuit {p u g} {
         if {[dict exists $uckt spice]} { dict set dev spice [dict get $uckt spice] }
         lappend devs $dev
     }
-    return [dict create name $name pins [list {IN in} {OUT out} [list $rail inout]] \
+    set pins [list {IN in}]
+    foreach o [dict get $g outs] { lappend pins [list $o out] }
+    lappend pins [list $rail inout]
+    return [dict create name $name pins $pins \
         devices $devs params $p type [dict get $u type] \
         ports [dict get $g ports] bbox [dict get $g bbox]]
 }
