@@ -1,0 +1,259 @@
+# Shared by the curmon benches (drop trip delay deglitch startup iq set mc).
+#
+# The device under test is a .spice file that defines .subckt curmon with
+# pins VDD_IN VDD_OUT VSS IREF ALARM (matched by name, any order):
+#   IRC_NETLIST=path   e.g. the R+C extracted layout
+#   default            the schematic: irc::curmon_views writes it into
+#                      build/bench/curmon_sch/ on every run (block.tcl is the source)
+# Schematic MOS lines carry no junction geometry; like xschem's simulation
+# netlist, cmb::dut adds ad/as/pd/ps (the kit symbols' expressions, 0.29 um
+# diffusion ends) to every MOS line that has no ad=, so drains have their
+# junction capacitance. An extracted netlist keeps its own.
+#
+# Bench circuit (cmb::tb): VDD_IN from Vin, VSS = 0, IREF = 10 uA from an
+# ideal source (its own, so it is not part of Iq), load Iload from VDD_OUT
+# to 0, ALARM unloaded.
+
+if {[info commands bench::result] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] lib.tcl]
+}
+
+# ngspice runs OpenMP threads per process; with one process per core they
+# only contend (measured: 4x slower), so one thread each.
+set ::env(OMP_NUM_THREADS) 1
+
+namespace eval cmb {
+    variable iref 10e-6
+    variable pins {VDD_IN VDD_OUT VSS IREF ALARM}
+    variable tbnet {VDD_IN vin VDD_OUT vout VSS 0 IREF iref ALARM alarm}
+    # short form: typical plus the analysis's extreme combinations
+    variable short_pvt {{tt 27 1.2} {ss -40 1.08} {ff 125 1.32} {sf -40 1.08} {fs 125 1.32}}
+}
+
+proc cmb::source_netlist {} {
+    if {[info exists ::env(IRC_NETLIST)] && $::env(IRC_NETLIST) ne ""} {
+        set f [file normalize $::env(IRC_NETLIST)]
+        if {![file exists $f]} { error "IRC_NETLIST=$f does not exist" }
+        return $f
+    }
+    lappend ::auto_path [file join $::root tcl]
+    package require irradcell
+    set d [bdir bench curmon_sch]
+    return [irc::curmon_views {} $d]
+}
+
+proc cmb::tag {} {
+    if {[info exists ::env(IRC_NETLIST)] && $::env(IRC_NETLIST) ne ""} { return post }
+    return sch
+}
+
+# Read a SPICE file into logical lines (continuations joined, comments dropped).
+proc cmb::spice_lines {f} {
+    set fh [open $f]; set txt [read $fh]; close $fh
+    set out {}
+    foreach l [split $txt \n] {
+        set l [string trimright $l "\r"]
+        if {[string match {+*} $l] && [llength $out]} {
+            lset out end "[lindex $out end] [string range $l 1 end]"
+        } elseif {[string trim $l] eq "" || [string match {\**} [string trim $l]]} {
+            continue
+        } else {
+            lappend out $l
+        }
+    }
+    return $out
+}
+
+# MOS line test: X... sky130_fd_pr__[np]fet...
+proc cmb::mos_model {toks} {
+    foreach t $toks {
+        if {[regexp -nocase {^sky130_fd_pr__([np])fet} $t -> pol]} { return [string tolower $pol] }
+    }
+    return ""
+}
+
+# Prepared copy of the netlist in dir: junction geometry added where missing.
+proc cmb::dut {dir} {
+    set src [source_netlist]
+    set out {}
+    foreach l [spice_lines $src] {
+        set toks [split [regsub -all {\s+} [string trim $l] " "] " "]
+        if {[string match -nocase x* [lindex $toks 0]] && [mos_model $toks] ne "" && ![regexp -nocase {\sad\s*=} $l]} {
+            set W 0; set nf 1
+            foreach t $toks {
+                regexp -nocase {^w=(.*)$} $t -> W
+                regexp -nocase {^nf=(.*)$} $t -> nf
+            }
+            set wf [expr {double($W)/$nf}]
+            set nd [expr {int(($nf+1)/2)}]; set ns [expr {int(($nf+2)/2)}]
+            append l [format " ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+                [expr {$nd*$wf*0.29}] [expr {$ns*$wf*0.29}] \
+                [expr {2*$nd*($wf+0.29)}] [expr {2*$ns*($wf+0.29)}]]
+        }
+        lappend out $l
+    }
+    set f [file join $dir dut.spice]
+    set fh [open $f w]; puts $fh "* prepared from $src"; puts $fh [join $out \n]; close $fh
+    return $f
+}
+
+# Instance line of curmon with the bench nets.
+proc cmb::inst {netlist} {
+    variable tbnet
+    foreach l [spice_lines $netlist] {
+        if {[regexp -nocase {^\.subckt\s+curmon\s+(.*)$} $l -> pl]} {
+            set nets {}
+            foreach p $pl {
+                if {[string match *=* $p]} break
+                set P [string toupper $p]
+                if {![dict exists $tbnet $P]} { error "$netlist: curmon has an unknown pin $p" }
+                lappend nets [dict get $tbnet $P]
+            }
+            foreach need [dict keys $tbnet] {
+                if {[lsearch -exact [string toupper $pl] $need] < 0} { error "$netlist: curmon lacks pin $need" }
+            }
+            return "Xdut [join $nets { }] curmon"
+        }
+    }
+    error "$netlist has no .subckt curmon"
+}
+
+# Deck head: library section, DUT, supply, IREF; load line given by caller.
+proc cmb::head {section dut vdd load {title curmon}} {
+    variable iref
+    set d "* $title ($section)\n.lib [bench::modellib] $section\n.include $dut\n"
+    append d ".option numdgt=8\n"
+    append d "Vin vin 0 DC $vdd\nIref 0 iref DC $iref\n$load\n[inst $dut]\n"
+    return $d
+}
+
+# PVT list for a form: short = typical + extremes, full = 5 x 3 x 3.
+proc cmb::pvt {form {full_corners {tt ss ff sf fs}} {temps {-40 27 125}} {vdds {1.08 1.2 1.32}}} {
+    variable short_pvt
+    if {$form eq "short"} { return $short_pvt }
+    set l {}
+    foreach c $full_corners { foreach T $temps { foreach v $vdds { lappend l [list $c $T $v] } } }
+    return $l
+}
+
+# Group a PVT list by corner: dict corner -> list of {T V}.
+proc cmb::by_corner {pvt} {
+    set g [dict create]
+    foreach x $pvt { lassign $x c T v; dict lappend g $c [list $T $v] }
+    return $g
+}
+
+proc cmb::cond {c T v} { return [format "%s_%sC_%.2fV" $c $T $v] }
+
+# Lines "R key a b ... value" from ngspice logs -> list of {fields value}.
+proc cmb::results {txt} {
+    set out {}
+    foreach line [split $txt \n] {
+        if {[regexp {^R\s+(.*\S)\s+(\S+)\s*$} $line -> k v]} { lappend out [list $k $v] }
+    }
+    return $out
+}
+
+# ngspice 'meas' failures print "failed"; a missing R line is an error.
+proc cmb::need {res key} {
+    foreach kv $res { if {[lindex $kv 0] eq $key} { return [lindex $kv 1] } }
+    error "no result '$key' in the ngspice output"
+}
+
+proc cmb::log {msg} { puts "  $msg" }
+
+# ---------------------------------------------------------------- flattening
+# Parse a SPICE file into subckts: dict name -> {pins {..} lines {..}}.
+proc cmb::subckts {file} {
+    set subs [dict create]
+    set cur ""
+    foreach l [cmb::spice_lines $file] {
+        set toks [regexp -all -inline {\S+} $l]
+        set k [string tolower [lindex $toks 0]]
+        if {$k eq ".subckt"} {
+            set cur [string tolower [lindex $toks 1]]
+            set pins {}
+            foreach p [lrange $toks 2 end] { if {[string match *=* $p]} break; lappend pins $p }
+            dict set subs $cur [dict create pins $pins lines {}]
+        } elseif {$k eq ".ends"} {
+            set cur ""
+        } elseif {$cur ne "" && ![string match .* $k]} {
+            dict with subs $cur { lappend lines $toks }
+        }
+    }
+    return $subs
+}
+
+# Number of nodes of an element line (tokens), given the known subckts.
+proc cmb::elem_nodes {toks subs} {
+    set c [string tolower [string index [lindex $toks 0] 0]]
+    switch -- $c {
+        x {
+            # nodes = tokens before the cell name (last token without '=')
+            set n [llength $toks]
+            for {set i [expr {$n-1}]} {$i > 0} {incr i -1} {
+                if {![string match *=* [lindex $toks $i]]} break
+            }
+            return [expr {$i - 1}]
+        }
+        m { return 4 }
+        r - c - l - v - i { return 2 }
+        default { error "flatten: element type '$c' not handled: [join $toks]" }
+    }
+}
+
+# Flatten subckt TOP with its pins bound to nets (list); internal nets get
+# prefix. Returns a list of element token lists (kit device subckts and
+# primitives only) with flat names.
+proc cmb::flatten {subs top nets prefix} {
+    set s [dict get $subs [string tolower $top]]
+    set map [dict create]
+    foreach p [dict get $s pins] n $nets { dict set map [string tolower $p] $n }
+    set out {}
+    foreach toks [dict get $s lines] {
+        set nn [elem_nodes $toks $subs]
+        set fn {}
+        foreach n [lrange $toks 1 $nn] {
+            set ln [string tolower $n]
+            if {[dict exists $map $ln]} { lappend fn [dict get $map $ln] } elseif {$ln eq "0"} { lappend fn 0 } else {
+                lappend fn [cmb::netname ${prefix}_$ln]
+            }
+        }
+        set name [lindex $toks 0]
+        set rest [lrange $toks [expr {$nn+1}] end]
+        set cell [string tolower [lindex $rest 0]]
+        if {[string match -nocase x* $name] && [dict exists $subs $cell]} {
+            lappend out {*}[flatten $subs $cell $fn ${prefix}_[string tolower $name]]
+        } else {
+            set t [string index $name 0]
+            lappend out [list [cmb::netname $t${prefix}_[string tolower $name]] {*}$fn {*}$rest]
+        }
+    }
+    return $out
+}
+
+# A SPICE-safe flat name.
+proc cmb::netname {s} { return [regsub -all {[^A-Za-z0-9_]} $s _] }
+
+# The DUT flattened into the bench nets (cmb::tbnet); returns
+# {elements mosfets} with mosfets a list of {inst pol d g s b}.
+proc cmb::flat_dut {dut} {
+    variable tbnet
+    set subs [subckts $dut]
+    if {![dict exists $subs curmon]} { error "$dut has no .subckt curmon" }
+    set nets {}
+    foreach p [dict get $subs curmon pins] {
+        set P [string toupper $p]
+        if {![dict exists $tbnet $P]} { error "$dut: curmon has an unknown pin $p" }
+        lappend nets [dict get $tbnet $P]
+    }
+    set els [flatten $subs curmon $nets xdut]
+    set mos {}
+    foreach e $els {
+        set pol [mos_model $e]
+        if {$pol ne "" && [string match -nocase x* [lindex $e 0]]} {
+            lappend mos [list [lindex $e 0] $pol {*}[lrange $e 1 4]]
+        }
+    }
+    return [list $els $mos]
+}

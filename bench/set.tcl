@@ -1,0 +1,115 @@
+# make bench B=set [FULL=1]: SET immunity of curmon. A 27 fC double-
+# exponential charge (tr 10 ps, tf 50 ps; irc::set_dexp_lines of
+# tcl/irradcell/setsim.tcl, a dense PWL) is injected on every MOS drain of
+# the flattened netlist, one strike at a time. The drains are found by
+# flattening the DUT netlist here (no hand-kept list): every X line of a
+# sky130_fd_pr__[np]fet after expanding our own subckts. An n+ drain (nfet)
+# collects electrons: the current leaves the node into the device's bulk;
+# a p+ drain (pfet) gets it from its n-well (bulk). Drains that share a net,
+# a polarity and a bulk see the same strike, so each such group is
+# simulated once (the log lists each drain with its group's figure); a
+# drain whose net is a bench rail (VSS) cannot move and is listed as such.
+# Strikes are 300 ns apart in one transient per deck (the circuit is back
+# at rest long before the next: baseline = V(ALARM) at the strike), so
+# each is alone. The step near a strike is bounded by the PWL's own
+# breakpoints (tr/20 and up) and a 1 ns cap overall; the bench integrates
+# each injected current and fails unless it is within 1 % of 27 fC.
+# Figure: set_immunity = (max V(ALARM) within 300 ns - baseline)/VDD*100.
+# Conditions (spec): Iload = 10 mA, 27 C, 1.08 V, tt and ss (short and full;
+# full adds ff and 1.32 V).
+source [file join [file dirname [file normalize [info script]]] curmon_lib.tcl]
+lappend ::auto_path [file join $::root tcl]
+package require irradcell
+
+namespace eval setb {
+    variable q 27e-15
+    variable tr 10e-12
+    variable tf 50e-12
+    variable t0 200e-9
+    variable gap 300e-9
+    variable nchunk 4
+}
+
+proc setb::deck {corner vdd els strikes} {
+    variable q; variable tr; variable tf; variable t0; variable gap
+    set d "* curmon SET ($corner $vdd V)\n.lib [bench::modellib] $corner\n.option numdgt=8\n"
+    append d "Vin vin 0 DC $vdd\nIref 0 iref DC $cmb::iref\nIload vout 0 DC 10m\n"
+    foreach e $els { append d [join $e " "] "\n" }
+    set k 0
+    set meas ""
+    foreach s $strikes {
+        lassign $s id net pol bulk
+        set at [expr {$t0 + $k*$gap}]
+        set dir [expr {$pol eq "n" ? "sink" : "source"}]
+        append d [irc::set_dexp_lines -net $net -q $q -tr $tr -tf $tf -at $at -name s$id -dir $dir -ref $bulk] "\n"
+        set te [expr {$at + $gap - 1e-9}]
+        append meas "meas tran ab$id find v(alarm) at=$at\n"
+        append meas "meas tran am$id max v(alarm) from=$at to=$te\n"
+        append meas "meas tran qq$id integ i(vsetq_s$id) from=[expr {$at - 1e-9}] to=[expr {$at + 2e-9}]\n"
+        append meas "let ex = (am$id - ab$id)/$vdd*100\nlet qf = qq$id*1e15\n"
+        append meas "echo \"R set $id \$&ex\"\necho \"R q $id \$&qf\"\n"
+        incr k
+    }
+    set tstop [expr {$t0 + $k*$gap}]
+    append d ".control\noption temp=27\ntran 0.2n $tstop 0 1n\n$meas.endc\n.end\n"
+    return $d
+}
+
+proc run_set {form} {
+    set dir [bench::rundir set]
+    set dut [cmb::dut $dir]
+    lassign [cmb::flat_dut $dut] els mos
+    # group drains by (net, polarity, bulk)
+    set groups [dict create]
+    set rail {}
+    foreach m $mos {
+        lassign $m inst pol d g s b
+        if {$d eq "0"} { lappend rail $inst; continue }
+        dict lappend groups [list $d $pol $b] $inst
+    }
+    set strikes {}
+    set id 0
+    dict for {key insts} $groups { lappend strikes [list [incr id] {*}$key] }
+    set nodes [lsort -unique [lmap s $strikes {lindex $s 1}]]
+    cmb::log "[llength $mos] MOS drains in the flattened netlist: [llength $strikes] distinct strikes (net, polarity, bulk) on [llength $nodes] nodes; [llength $rail] drains on VSS (a bench rail, no strike)"
+    set pvt {{tt 1.08} {ss 1.08}}
+    if {$form eq "full"} { lappend pvt {ff 1.08} {tt 1.32} {ss 1.32} }
+    set n [llength $strikes]
+    set per [expr {int(ceil(double($n)/$setb::nchunk))}]
+    set decks [dict create]
+    foreach cv $pvt {
+        lassign $cv c v
+        for {set k 0} {$k < $setb::nchunk} {incr k} {
+            set part [lrange $strikes [expr {$k*$per}] [expr {($k+1)*$per - 1}]]
+            if {![llength $part]} continue
+            dict set decks set_${c}_${v}_$k [setb::deck $c $v $els $part]
+        }
+    }
+    set logs [bench::ngspice_par $dir $decks]
+    set qbad {}
+    set qlo 1e9; set qhi -1e9
+    foreach cv $pvt {
+        lassign $cv c v
+        set res {}
+        dict for {t txt} $logs { if {[string match set_${c}_${v}_* $t]} { lappend res {*}[cmb::results $txt] } }
+        set worst -1e9; set wid ""
+        foreach s $strikes {
+            lassign $s id net pol bulk
+            set ex [cmb::need $res "set $id"]
+            set qf [cmb::need $res "q $id"]
+            if {abs($qf - 27.0) > 0.27} { lappend qbad "$c/$id:$qf fC" }
+            set qlo [expr {min($qlo, $qf)}]; set qhi [expr {max($qhi, $qf)}]
+            set insts [dict get $groups [list $net $pol $bulk]]
+            foreach i $insts {
+                cmb::log [format "%-5s %-4.2f drain %-22s %s-drain on %-18s bulk %-8s ALARM +%6.2f %%VDD  (Q %.3f fC)" $c $v $i $pol $net $bulk $ex $qf]
+            }
+            if {$ex > $worst} { set worst $ex; set wid "$net/$pol" }
+            bench::result set_immunity [format "%s_27C_%.2fV_%s_%s_%s" $c $v [cmb::netname $net] $pol [cmb::netname $bulk]] [format %.3f $ex]
+        }
+        cmb::log [format "%s %.2f V: worst ALARM excursion %.2f %%VDD at %s" $c $v $worst $wid]
+    }
+    foreach i $rail { cmb::log "drain $i on VSS: bench rail, not struck" }
+    cmb::log [format "injected charge, integrated: %.3f .. %.3f fC (27 fC +- 1 %%)" $qlo $qhi]
+    cmb::log "drain count [llength $mos], struck nodes [llength $nodes], strikes per condition [llength $strikes]"
+    if {[llength $qbad]} { error "injected charge off by more than 1 %: $qbad" }
+}
