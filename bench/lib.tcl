@@ -76,7 +76,9 @@ proc bench::ngspice_par {dir decks} {
 }
 
 proc bench::nproc {} {
-    if {[catch {exec nproc} n]} { return 2 }
+    # nproc honours OMP_NUM_THREADS (set to 1 for ngspice): ask without it;
+    # it still honours the CPU affinity (taskset)
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n]} { return 2 }
     return $n
 }
 
