@@ -1,5 +1,6 @@
 # make bench B=trip [FULL=1]: the over-current trip threshold of curmon.
-# A slow load ramp (Iload 12 -> 28 mA over 40 us, 0.4 mA/us: the ~0.1 us
+# A slow load ramp (Iload 2 -> 28 mA over 65 us, 0.4 mA/us, from 2 mA so a
+# threshold far below the window is still measured: the ~0.1 us
 # alarm delay moves the figure by < 0.05 mA) from VDD_OUT; the figure is the
 # load current at which ALARM crosses VDD/2 (trip_threshold, mA).
 # short: tt 27 C 1.2 V plus the extreme combinations (cmb::short_pvt);
@@ -8,10 +9,10 @@
 source [file join [file dirname [file normalize [info script]]] curmon_lib.tcl]
 
 namespace eval tripb {
-    variable i0 12e-3
+    variable i0 2e-3
     variable i1 28e-3
     variable t0 2e-6
-    variable tr 40e-6
+    variable tr 65e-6
 }
 
 proc tripb::load {} {
