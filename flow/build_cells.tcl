@@ -6,6 +6,13 @@ if {[catch {
     source [file join $env(IRC_ROOT) cells recipe.tcl]
     # Fixed timestamps: regenerated views are byte-identical to the committed
     # ones (parents record their children's timestamps, so all get the same).
+    # LEF of the blocks (pins with directions and uses)
+    foreach top {curmon} {
+        if {[file exists $top.mag]} {
+            load $top -silent
+            lef write $top.lef -hide
+        }
+    }
     foreach f [glob -nocomplain *.mag] {
         set fh [open $f]; set t [read $fh]; close $fh
         set fh [open $f w]

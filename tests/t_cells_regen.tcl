@@ -12,8 +12,8 @@ proc norm {f} {
     set fh [open $f]; set t [read $fh]; close $fh
     return [regsub -all -line {^timestamp .*$} $t {}]
 }
-set committed [lsort [glob -tails -directory [file join $::root cells] *.mag *.sch *.sym *.spice]]
-set made [lsort [glob -nocomplain -tails -directory $out *.mag *.sch *.sym *.spice]]
+set committed [lsort [glob -tails -directory [file join $::root cells] *.mag *.sch *.sym *.spice *.lef]]
+set made [lsort [glob -nocomplain -tails -directory $out *.mag *.sch *.sym *.spice *.lef]]
 check regen_same_files [expr {$committed eq $made}] "committed: $committed made: $made"
 foreach f $committed {
     if {![file exists [file join $out $f]]} continue
