@@ -123,6 +123,8 @@ proc cmb::head {section dut vdd load {title curmon}} {
     variable iref
     set d "* $title ($section)\n.lib [bench::modellib] $section\n.include $dut\n"
     append d ".option numdgt=8\n"
+    # an R+C extracted netlist has ~20k elements: KLU solves it far faster
+    if {[tag] eq "post"} { append d ".options klu\n" }
     append d "Vin vin 0 DC $vdd\nIref 0 iref DC $iref\n$load\n[inst $dut]\n"
     return $d
 }
@@ -130,6 +132,9 @@ proc cmb::head {section dut vdd load {title curmon}} {
 # PVT list for a form: short = typical + extremes, full = 5 x 3 x 3.
 proc cmb::pvt {form {full_corners {tt ss ff sf fs}} {temps {-40 27 125}} {vdds {1.08 1.2 1.32}}} {
     variable short_pvt
+    # post-layout short form: typical and the two extreme combinations (the
+    # R+C netlist is ~20x slower to simulate)
+    if {$form eq "short" && [tag] eq "post"} { return [lrange $short_pvt 0 2] }
     if {$form eq "short"} { return $short_pvt }
     set l {}
     foreach c $full_corners { foreach T $temps { foreach v $vdds { lappend l [list $c $T $v] } } }

@@ -62,14 +62,19 @@ proc run_set {form} {
     # group drains by (net, polarity, bulk)
     set groups [dict create]
     set rail {}
+    # an R+C extraction splits a net into subnodes (NET.t12, NET.n3): group
+    # by the net, strike the first drain's own subnode
     foreach m $mos {
         lassign $m inst pol d g s b
-        if {$d eq "0"} { lappend rail $inst; continue }
-        dict lappend groups [list $d $pol $b] $inst
+        set dn [regsub {\.[tn][0-9]+$} $d ""]
+        set bn [regsub {\.[tn][0-9]+$} $b ""]
+        if {$dn eq "0" || [string toupper $dn] eq "VSS"} { lappend rail $inst; continue }
+        if {![dict exists $groups [list $dn $pol $bn]]} { dict set node [list $dn $pol $bn] [list $d $b] }
+        dict lappend groups [list $dn $pol $bn] $inst
     }
     set strikes {}
     set id 0
-    dict for {key insts} $groups { lappend strikes [list [incr id] {*}$key] }
+    dict for {key insts} $groups { lappend strikes [list [incr id] {*}[lindex [dict get $node $key] 0] [lindex $key 1] [lindex [dict get $node $key] 1]] }
     set nodes [lsort -unique [lmap s $strikes {lindex $s 1}]]
     cmb::log "[llength $mos] MOS drains in the flattened netlist: [llength $strikes] distinct strikes (net, polarity, bulk) on [llength $nodes] nodes; [llength $rail] drains on VSS (a bench rail, no strike)"
     set pvt {{tt 1.08} {ss 1.08}}

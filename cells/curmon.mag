@@ -3,8 +3,8 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect 10892 17820 15784 18420
-rect 8720 16140 15784 17820
+rect 10392 17820 14884 18020
+rect 8220 16140 14884 17820
 rect 16572 16140 33770 18326
 rect 2844 8828 7594 8838
 rect 2004 8754 7824 8828
@@ -346,8 +346,8 @@ rect 2360 5358 2412 5414
 rect 2468 5358 3372 5414
 rect 3428 5358 6612 5414
 rect 6668 5358 7572 5414
-rect 7628 5358 14444 5414
-rect 14500 5358 18216 5414
+rect 7628 5358 13544 5414
+rect 13600 5358 18216 5414
 rect 18272 5358 18416 5414
 rect 18472 5358 18616 5414
 rect 18672 5358 18816 5414
@@ -425,20 +425,20 @@ rect 10398 5058 12302 5114
 rect 12358 5058 17304 5114
 rect 17360 5058 17412 5114
 rect 10290 5026 17412 5058
-rect 0 4874 10786 4906
+rect 0 4874 10286 4906
 rect 0 4818 6256 4874
 rect 6312 4818 8456 4874
-rect 8512 4818 10678 4874
-rect 10734 4818 10786 4874
-rect 0 4786 10786 4818
-rect 2004 4634 13258 4666
+rect 8512 4818 10178 4874
+rect 10234 4818 10286 4874
+rect 0 4786 10286 4818
+rect 2004 4634 12558 4666
 rect 2004 4578 2056 4634
 rect 2112 4578 4126 4634
 rect 4182 4578 5652 4634
 rect 5708 4578 7752 4634
-rect 7808 4578 13150 4634
-rect 13206 4578 13258 4634
-rect 2004 4546 13258 4578
+rect 7808 4578 12450 4634
+rect 12506 4578 12558 4634
+rect 2004 4546 12558 4578
 rect 1400 4394 7474 4426
 rect 1400 4338 1452 4394
 rect 1508 4338 3552 4394
@@ -487,8 +487,8 @@ rect 260 2658 312 2714
 rect 368 2658 2236 2714
 rect 2292 2658 4512 2714
 rect 4568 2658 5472 2714
-rect 5528 2658 11672 2714
-rect 11728 2658 17884 2714
+rect 5528 2658 11172 2714
+rect 11228 2658 17884 2714
 rect 17940 2658 22510 2714
 rect 22566 2658 22618 2714
 rect 260 2626 22618 2658
@@ -687,7 +687,7 @@ rect 2412 5358 2468 5414
 rect 3372 5358 3428 5414
 rect 6612 5358 6668 5414
 rect 7572 5358 7628 5414
-rect 14444 5358 14500 5414
+rect 13544 5358 13600 5414
 rect 18216 5358 18272 5414
 rect 18416 5358 18472 5414
 rect 18616 5358 18672 5414
@@ -763,12 +763,12 @@ rect 12302 5058 12358 5114
 rect 17304 5058 17360 5114
 rect 6256 4818 6312 4874
 rect 8456 4818 8512 4874
-rect 10678 4818 10734 4874
+rect 10178 4818 10234 4874
 rect 2056 4578 2112 4634
 rect 4126 4578 4182 4634
 rect 5652 4578 5708 4634
 rect 7752 4578 7808 4634
-rect 13150 4578 13206 4634
+rect 12450 4578 12506 4634
 rect 1452 4338 1508 4394
 rect 3552 4338 3608 4394
 rect 5296 4338 5352 4394
@@ -795,7 +795,7 @@ rect 312 2658 368 2714
 rect 2236 2658 2292 2714
 rect 4512 2658 4568 2714
 rect 5472 2658 5528 2714
-rect 11672 2658 11728 2714
+rect 11172 2658 11228 2714
 rect 17884 2658 17940 2714
 rect 22510 2658 22566 2714
 rect 22510 2262 22566 2264
@@ -1032,14 +1032,18 @@ rect 8434 4874 8534 4896
 rect 8434 4818 8456 4874
 rect 8512 4818 8534 4874
 rect 8434 4796 8534 4818
-rect 10656 4878 10756 4896
-rect 10656 4814 10674 4878
-rect 10738 4814 10756 4878
-rect 10656 4796 10756 4814
+rect 10156 4878 10256 4896
+rect 10156 4814 10174 4878
+rect 10238 4814 10256 4878
+rect 10156 4796 10256 4814
 rect 7730 4634 7830 4656
 rect 7730 4578 7752 4634
 rect 7808 4578 7830 4634
 rect 7730 4556 7830 4578
+rect 12428 4638 12528 4656
+rect 12428 4574 12446 4638
+rect 12510 4574 12528 4638
+rect 12428 4556 12528 4574
 rect 7344 4394 7444 4416
 rect 7344 4338 7366 4394
 rect 7422 4338 7444 4394
@@ -1054,10 +1058,10 @@ rect 14701 14564 14801 14586
 rect 13675 14499 13697 14555
 rect 13753 14499 13775 14555
 rect 13675 14477 13775 14499
-rect 13128 4638 13228 4656
-rect 13128 4574 13146 4638
-rect 13210 4574 13228 4638
-rect 13128 4556 13228 4574
+rect 13522 5418 13622 5436
+rect 13522 5354 13540 5418
+rect 13604 5354 13622 5418
+rect 13522 5336 13622 5354
 rect 13685 3936 13765 14477
 rect 14240 6338 14340 6360
 rect 14240 6282 14262 6338
@@ -1072,10 +1076,6 @@ rect 13675 3858 13697 3914
 rect 13753 3858 13775 3914
 rect 13675 3836 13775 3858
 rect 14250 3456 14330 6260
-rect 14422 5418 14522 5436
-rect 14422 5354 14440 5418
-rect 14504 5354 14522 5418
-rect 14422 5336 14522 5354
 rect 14711 3696 14791 14564
 rect 32400 11628 32500 11646
 rect 32400 11564 32418 11628
@@ -1209,10 +1209,10 @@ rect 5450 2714 5550 2736
 rect 5450 2658 5472 2714
 rect 5528 2658 5550 2714
 rect 5450 2636 5550 2658
-rect 11650 2718 11750 2736
-rect 11650 2654 11668 2718
-rect 11732 2654 11750 2718
-rect 11650 2636 11750 2654
+rect 11150 2718 11250 2736
+rect 11150 2654 11168 2718
+rect 11232 2654 11250 2718
+rect 11150 2636 11250 2654
 rect 17862 2714 17962 2736
 rect 17862 2658 17884 2714
 rect 17940 2658 17962 2714
@@ -1264,21 +1264,21 @@ rect 20488 1530 20510 1586
 rect 20566 1530 20588 1586
 rect 20488 1508 20588 1530
 << via3 >>
-rect 10674 4874 10738 4878
-rect 10674 4818 10678 4874
-rect 10678 4818 10734 4874
-rect 10734 4818 10738 4874
-rect 10674 4814 10738 4818
-rect 13146 4634 13210 4638
-rect 13146 4578 13150 4634
-rect 13150 4578 13206 4634
-rect 13206 4578 13210 4634
-rect 13146 4574 13210 4578
-rect 14440 5414 14504 5418
-rect 14440 5358 14444 5414
-rect 14444 5358 14500 5414
-rect 14500 5358 14504 5414
-rect 14440 5354 14504 5358
+rect 10174 4874 10238 4878
+rect 10174 4818 10178 4874
+rect 10178 4818 10234 4874
+rect 10234 4818 10238 4874
+rect 10174 4814 10238 4818
+rect 12446 4634 12510 4638
+rect 12446 4578 12450 4634
+rect 12450 4578 12506 4634
+rect 12506 4578 12510 4634
+rect 12446 4574 12510 4578
+rect 13540 5414 13604 5418
+rect 13540 5358 13544 5414
+rect 13544 5358 13600 5414
+rect 13600 5358 13604 5414
+rect 13540 5354 13604 5358
 rect 32418 11624 32482 11628
 rect 32418 11568 32422 11624
 rect 32422 11568 32478 11624
@@ -1289,29 +1289,29 @@ rect 17300 5058 17304 5114
 rect 17304 5058 17360 5114
 rect 17360 5058 17364 5114
 rect 17300 5054 17364 5058
-rect 11668 2714 11732 2718
-rect 11668 2658 11672 2714
-rect 11672 2658 11728 2714
-rect 11728 2658 11732 2714
-rect 11668 2654 11732 2658
+rect 11168 2714 11232 2718
+rect 11168 2658 11172 2714
+rect 11172 2658 11228 2714
+rect 11228 2658 11232 2714
+rect 11168 2654 11232 2658
 rect 32418 3434 32482 3438
 rect 32418 3378 32422 3434
 rect 32422 3378 32478 3434
 rect 32478 3378 32482 3434
 rect 32418 3374 32482 3378
 << metal4 >>
-rect 10646 4878 10766 15770
-rect 10646 4814 10674 4878
-rect 10738 4814 10766 4878
-rect 10646 4786 10766 4814
-rect 11664 2746 11736 15770
-rect 13118 4638 13238 16070
-rect 14436 5446 14508 16070
+rect 10146 4878 10266 15770
+rect 10146 4814 10174 4878
+rect 10238 4814 10266 4878
+rect 10146 4786 10266 4814
+rect 11164 2746 11236 15770
+rect 12418 4638 12538 15870
+rect 13536 5446 13608 15870
 rect 17272 11726 17952 11826
-rect 14412 5418 14532 5446
-rect 14412 5354 14440 5418
-rect 14504 5354 14532 5418
-rect 14412 5326 14532 5354
+rect 13512 5418 13632 5446
+rect 13512 5354 13540 5418
+rect 13604 5354 13632 5418
+rect 13512 5326 13632 5354
 rect 17272 5118 17392 11726
 rect 17272 5054 17300 5118
 rect 17364 5054 17392 5118
@@ -1319,17 +1319,17 @@ rect 17272 5026 17392 5054
 rect 32390 11628 32510 11656
 rect 32390 11564 32418 11628
 rect 32482 11564 32510 11628
-rect 13118 4574 13146 4638
-rect 13210 4574 13238 4638
-rect 13118 4546 13238 4574
+rect 12418 4574 12446 4638
+rect 12510 4574 12538 4638
+rect 12418 4546 12538 4574
 rect 32390 3438 32510 11564
 rect 32390 3374 32418 3438
 rect 32482 3374 32510 3438
 rect 32390 3346 32510 3374
-rect 11640 2718 11760 2746
-rect 11640 2654 11668 2718
-rect 11732 2654 11760 2718
-rect 11640 2626 11760 2654
+rect 11140 2718 11260 2746
+rect 11140 2654 11168 2718
+rect 11232 2654 11260 2718
+rect 11140 2626 11260 2654
 use curmon_bias_ring  XBIAS
 timestamp 1700000000
 transform 1 0 200 0 1 200
@@ -1352,11 +1352,11 @@ transform 1 0 15750 0 1 6460
 box -390 -554 1282 8420
 use curmon_cdg  XCDG
 timestamp 1700000000
-transform 1 0 12152 0 1 15080
-box 0 0 2372 2080
+transform 1 0 11652 0 1 15080
+box 0 0 1972 1680
 use curmon_cout  XCOUT
 timestamp 1700000000
-transform 1 0 9980 0 1 15080
+transform 1 0 9480 0 1 15080
 box 0 0 1772 1480
 use curmon_lmna  XMNA
 timestamp 1700000000
@@ -1406,6 +1406,6 @@ port 4 nsew signal output
 rlabel metal1 600 0 700 80 0 VSS
 port 5 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 32530 17160
+string FIXED_BBOX 0 0 32530 17066
 string irc_cell block
 << end >>

@@ -159,7 +159,7 @@ C {iopin.sym} -200 240 0 0 {name=p122 lab=VDD_OUT}
 C {iopin.sym} -200 280 0 0 {name=p123 lab=VSS}
 C {ipin.sym} -200 320 0 0 {name=p124 lab=IREF}
 C {opin.sym} -200 360 0 0 {name=p125 lab=ALARM}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 0 0 0 {name=CDG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 0 0 0 {name=CDG model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} -600 -30 0 0 {name=lc1 sig_type=std_logic lab=X}
 C {lab_pin.sym} -600 30 0 0 {name=lc2 sig_type=std_logic lab=VDD_IN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=COUT model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}

@@ -43,6 +43,6 @@ XMSW X CB XS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 m=1 mult=1
 XMPX X CB VDD_IN VDD_IN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 m=1 mult=1
 XMNO ALARM X VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.84 nf=1 m=1 mult=1
 XMPO ALARM X VDD_IN VDD_IN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 m=1 mult=1
-XCDG X VDD_IN sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
+XCDG X VDD_IN sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=1
 XCOUT ALARM VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1
 .ends curmon

@@ -2,20 +2,20 @@ magic
 tech sky130A
 timestamp 1700000000
 << checkpaint >>
-rect -630 -630 1816 1670
+rect -630 -630 1616 1470
 << metal4 >>
-rect 493 470 593 570
-rect 1142 470 1178 570
-use sky130_fd_pr__cap_mim_m3_1_FGZHLY  XC1
+rect 393 370 493 470
+rect 942 370 978 470
+use sky130_fd_pr__cap_mim_m3_1_7D4UXW  XC1
 timestamp 1700000000
-transform 1 0 593 0 1 520
-box -593 -520 593 520
+transform 1 0 493 0 1 420
+box -493 -420 493 420
 << labels >>
-rlabel metal4 493 470 543 520 0 C0
+rlabel metal4 393 370 443 420 0 C0
 port 1 nsew signal bidirectional
-rlabel metal4 1142 470 1178 520 0 C1
+rlabel metal4 942 370 978 420 0 C1
 port 2 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1186 1040
+string FIXED_BBOX 0 0 986 840
 string irc_cell mimcap
 << end >>

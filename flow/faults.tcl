@@ -51,6 +51,7 @@ proc copy_design {dst} {
 
 proc plant {dir what} {
     lassign $what kind cell fault fargs
+    if {$kind eq "magic" && [llength $fault] > 1} { set fargs [lrange $fault 1 end]; set fault [lindex $fault 0] }
     switch $kind {
         magic {
             set pt ""; set pa ""
@@ -103,6 +104,19 @@ proc run_check {check top dir tag} {
             set rc [catch {exec tclsh [file join $::root flow ringcheck.tcl] $top $dir 2>@1} out]
             set msg [lindex [lsearch -all -inline -regexp [split $out \n] {FAIL}] 0]
             return [list $rc [string range [expr {$msg eq "" ? "pass" : $msg}] 0 100]]
+        }
+        pexspec:* {
+            # the specification check on the R+C extraction of the copy's layout
+            set bench [string range $check 8 end]
+            set b [bdir faults chk_$tag b]
+            if {[catch {exec env BUILD=$b tclsh [file join $::root flow signoff.tcl] pex $top $dir 2>@1} out]} {
+                return [list 1 "extraction failed: [string range $out 0 80]"]
+            }
+            set net [file join $b ext pex $top $top.pex.spice]
+            set rc [catch {exec env IRC_NETLIST=$net BUILD=$b \
+                tclsh [file join $::root bench run.tcl] $bench short 2>@1} out]
+            set msg [lindex [lsearch -all -inline -regexp [split $out \n] {FAIL|rror}] 0]
+            return [list $rc [string range [expr {$msg eq "" ? "no FAIL" : [string trim $msg]}] 0 100]]
         }
         spec:* {
             set bench [string range $check 5 end]

@@ -104,6 +104,27 @@ if {[catch {
             box values [expr {$x1 - 10}] [expr {$ym - 100}] [expr {$x1 + round($width / 0.005) + 10}] [expr {$ym + 100}]
             foreach l {psubdiff nsubdiff psubdiffcont nsubdiffcont locali viali metal1} { erase $l }
         }
+        via_cut {
+            # cut the via stack that joins a child's port to the parent's
+            # wiring: CHILD's label PORT gives x (its centre) and y (its
+            # bottom + DY); vias and metal2..3 are erased there (0.6 um box)
+            lassign $a child inst port dy
+            load $child -silent
+            box values 0 0 0 0
+            findlabel $port
+            lassign [box values] lx1 ly1 lx2 ly2
+            select top cell
+            lassign [box values] cx1 cy1 cx2 cy2
+            load $env(CELL) -silent
+            box values 0 0 0 0
+            select cell $inst
+            lassign [box values] ix1 iy1 ix2 iy2
+            select clear
+            set x [expr {$ix1 - $cx1 + ($lx1 + $lx2) / 2}]
+            set y [expr {$iy1 - $cy1 + $ly1 + round($dy / 0.005)}]
+            box values [expr {$x - 60}] [expr {$y - 60}] [expr {$x + 60}] [expr {$y + 60}]
+            foreach l {via1 via2 metal2 metal3} { erase $l }
+        }
         erase {
             lassign $a layers x1 y1 x2 y2
             ubox $x1 $y1 $x2 $y2

@@ -30,6 +30,10 @@
 # and in the fs corner an inverter's on-nfet lost to its off-pfet's leakage
 # up to VDD ~ 0.65 V, so ALARM sat high during a slow power-up (startup
 # bench: 49 % of VDD). nfets L = 0.5 (W 0.84) and a long INVo pfet fix it.
+# C_dg 10x10 -> 8x8 um (~200 -> ~130 fF): after extraction the trip delay at
+# fs 125 C 1.32 V was 203 ns (limit 200) while the deglitch had 56 ns to
+# spare above its 27 ns; the smaller C moves about 35 ns from the deglitch to
+# the delay margin and still holds X 0.3 V from the threshold under 27 fC.
 namespace eval irc {
     variable curmon_defaults [dict create \
         name curmon \
@@ -37,7 +41,7 @@ namespace eval irc {
         wpass 1.2 lpass 0.35 \
         wbias 4 lbias 4 \
         wcmp 40 lcmp 2 \
-        cdg {10 10} cout {7 7} \
+        cdg {8 8} cout {7 7} \
         nbname mnb pcname mpc \
         inv_wn 0.84 inv_ln 0.5 inv_wp 0.84 inv_lp 0.35 \
         sw_wn 0.42 sw_ln 0.5 \

@@ -1,0 +1,26 @@
+# Post-layout: curmon's R+C extraction re-simulated. CI runs the benches
+# whose rows the layout moves most (drop: metal in the 40 mA path; trip:
+# metal in the sense path; delay: wiring capacitance; iq) at typical and the
+# two extreme combinations; `make bench B=all PEX=1` runs every bench
+# (deglitch, startup, set too) on the extracted netlist.
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $::root flow tools.tcl]
+check_env {magic ngspice}
+set rc [catch {exec tclsh [file join $::root flow signoff.tcl] pex curmon [file join $::root cells] 2>@1} out]
+check pex_curmon_extracted [expr {!$rc}] $out
+set pids {}
+foreach b {drop iq delay trip} {
+    set log [file join [bdir test] post_$b.log]
+    file delete -force $log.rc
+    lappend pids [exec sh -c "PEX=1 tclsh [file join $::root bench run.tcl] $b short > $log 2>&1; echo \$? > $log.rc" &]
+}
+foreach b {drop iq delay trip} {
+    set log [file join [bdir test] post_$b.log]
+    while {![file exists $log.rc] || [file size $log.rc] == 0} { after 500 }
+    set fh [open $log.rc]; set r [string trim [read $fh]]; close $fh
+    set fh [open $log]; set txt [read $fh]; close $fh
+    set summary ""; regexp -line {^SUMMARY:.*$} $txt summary
+    check post_${b}_meets_spec [expr {$r eq "0"}] "exit $r; $summary (see $log)"
+    puts "post-layout $b: $summary"
+}
+tdone
