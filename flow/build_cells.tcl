@@ -3,6 +3,10 @@
 if {[catch {
     package require irradcell
     cd $env(CELLOUT)
+    # everything here but the recipe is generated: start clean, so a view
+    # the recipe no longer makes cannot linger (and stale .mag files cannot
+    # be read back in place of a regenerated cell)
+    foreach f [glob -nocomplain *.mag *.sch *.sym *.spice *.lef] { file delete $f }
     source [file join $env(IRC_ROOT) cells recipe.tcl]
     # Fixed timestamps: regenerated views are byte-identical to the committed
     # ones (parents record their children's timestamps, so all get the same).

@@ -125,19 +125,12 @@ proc irc::lgate {type args} {
     set name [dict get $p name]
     set dir [dict get $p dir]
     set g [lgate_geom $p]
-    set stage ""; set tmp ""
-    if {[catch {
-        set stage [stage_begin $dir]
+    with_stage $dir {
         set tmp [lay_begin]
         lay_draw [dict get $g rects]
         lay_ports [dict get $g ports]
         lay_save $tmp $name $stage
         set tmp ""
-        stage_commit $stage $dir
-    } err opts]} {
-        lay_abort $tmp
-        stage_abort $stage
-        return -options $opts $err
     }
     variable lgates
     dict set lgates $name $g

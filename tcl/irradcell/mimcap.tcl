@@ -59,9 +59,7 @@ proc irc::mimcap {args} {
     set name [dict get $p name]
     set dir [dict get $p dir]
     set ckt [mimcap_circuit $p]
-    set stage ""; set tmp ""
-    if {[catch {
-        set stage [stage_begin $dir]
+    with_stage $dir {
         set tmp [lay_begin]
         lay_box 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC1 w [dict get $p w] l [dict get $p l]
@@ -91,13 +89,6 @@ proc irc::mimcap {args} {
         writefile [file join $stage $name.spice] [mimcap_spice_text $ckt]
         write_sym [file join $stage $name.sym] $ckt
         writefile [file join $stage $name.sch] [mimcap_sch_text $ckt]
-        stage_commit $stage $dir
-    } err opts]} {
-        lay_abort $tmp
-        stage_abort $stage
-        return -options $opts $err
     }
-    variable cells
-    dict set cells $name $ckt
-    return $name
+    return [register $name $ckt]
 }

@@ -447,12 +447,10 @@ proc irc::mirror {args} {
     set g [mirror_geom $p $u]
     set ckt [mirror_circuit $p $u $g]
     set unit [dict get $p unit]
-    set stage ""; set tmp ""
-    if {[catch {
+    with_stage $dir {
         if {[lsearch -exact [magic::cellname list allcells] $unit] < 0} {
             magic::addpath [file normalize $dir]
         }
-        set stage [stage_begin $dir]
         set tmp [lay_begin]
         foreach pl [dict get $g places] {
             lassign $pl inst x y
@@ -465,13 +463,6 @@ proc irc::mirror {args} {
         lay_save $tmp $name $stage
         set tmp ""
         write_textviews_deep $stage $ckt
-        stage_commit $stage $dir
-    } err opts]} {
-        lay_abort $tmp
-        stage_abort $stage
-        return -options $opts $err
     }
-    variable cells
-    dict set cells $name $ckt
-    return $name
+    return [register $name $ckt]
 }

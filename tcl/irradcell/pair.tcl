@@ -223,22 +223,13 @@ proc irc::pair {type args} {
     set dir [dict get $p dir]
     set g [pair_geom $p]
     set ckt [pair_circuit $p]
-    set stage ""; set tmp ""
-    if {[catch {
-        set stage [stage_begin $dir]
+    with_stage $dir {
         set tmp [lay_begin]
         lay_draw [dict get $g rects]
         lay_ports [dict get $g ports]
         lay_save $tmp $name $stage
         set tmp ""
         write_textviews $stage $ckt
-        stage_commit $stage $dir
-    } err opts]} {
-        lay_abort $tmp
-        stage_abort $stage
-        return -options $opts $err
     }
-    variable cells
-    dict set cells $name $ckt
-    return $name
+    return [register $name $ckt]
 }

@@ -408,9 +408,7 @@ proc irc::passarray {args} {
     set ckt [passarray_circuit $p]
     dict set ckt ports [dict get $g ports]
     dict set ckt bbox [dict get $g bbox]
-    set stage ""; set tmp ""
-    if {[catch {
-        set stage [stage_begin $dir]
+    with_stage $dir {
         if {[lsearch -exact [magic::cellname list allcells] $name] >= 0} {
             magic::load __irc_void -silent
             magic::cellname delete $name
@@ -432,13 +430,6 @@ proc irc::passarray {args} {
         lay_save $tmp $name $stage
         set tmp ""
         write_textviews $stage $ckt
-        stage_commit $stage $dir
-    } err opts]} {
-        lay_abort $tmp
-        stage_abort $stage
-        return -options $opts $err
     }
-    variable cells
-    dict set cells $name $ckt
-    return $name
+    return [register $name $ckt]
 }

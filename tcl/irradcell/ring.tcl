@@ -192,12 +192,10 @@ proc irc::ring {kind args} {
     set ckt [ring_circuit $p]
     dict set ckt ports [dict get $g ports]
     dict set ckt bbox [dict get $g outer]
-    set stage ""; set tmp ""
-    if {[catch {
+    with_stage $dir {
         if {[lsearch -exact [magic::cellname list allcells] $cell] < 0} {
             magic::addpath [file normalize $dir]
         }
-        set stage [stage_begin $dir]
         set tmp [lay_begin]
         lay_place $cell X1 0 0
         lay_draw [dict get $g rects]
@@ -207,13 +205,6 @@ proc irc::ring {kind args} {
         lay_save $tmp $name $stage
         set tmp ""
         write_textviews_deep $stage $ckt
-        stage_commit $stage $dir
-    } err opts]} {
-        lay_abort $tmp
-        stage_abort $stage
-        return -options $opts $err
     }
-    variable cells
-    dict set cells $name $ckt
-    return $name
+    return [register $name $ckt]
 }

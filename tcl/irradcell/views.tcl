@@ -36,6 +36,31 @@ proc irc::stage_abort {stage} {
     if {$stage ne "" && [file isdirectory $stage]} { file delete -force $stage }
 }
 
+# Run BODY in the caller's scope with a staging folder in the caller's
+# variable `stage` (and `tmp`, the scratch layout cell, "" when none): on
+# success every staged file moves into DIR; on any error the scratch cell and
+# the staging folder go, nothing is written, and the error propagates.
+proc irc::with_stage {dir body} {
+    upvar 1 stage stage tmp tmp
+    set stage ""; set tmp ""
+    if {[catch {
+        set stage [stage_begin $dir]
+        uplevel 1 $body
+        stage_commit $stage $dir
+    } err opts]} {
+        lay_abort $tmp
+        stage_abort $stage
+        return -options $opts $err
+    }
+}
+
+# Record a written cell's circuit (irc::cells) and return its name.
+proc irc::register {name ckt} {
+    variable cells
+    dict set cells $name $ckt
+    return $name
+}
+
 proc irc::writefile {path text} {
     set fh [open $path w]
     fconfigure $fh -translation lf
