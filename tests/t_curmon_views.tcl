@@ -17,7 +17,7 @@ set fh [open $sp]; set txt [read $fh]; close $fh
 check subckt_pins [regexp -line {^\.subckt curmon VDD_IN VDD_OUT VSS IREF ALARM$} $txt]
 check pass_line [regexp -line {^XMP VDD_OUT VSS VDD_IN VDD_IN sky130_fd_pr__pfet_01v8_lvt L=0\.35 W=1\.2 nf=1 m=2000 mult=2000$} $txt]
 check replica_line [regexp -line {^XMR REP VSS VDD_IN VDD_IN sky130_fd_pr__pfet_01v8_lvt L=0\.35 W=1\.2 nf=1 m=1 mult=1$} $txt]
-check mim_line [regexp -line {^XCDG X VDD_IN sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1$} $txt]
+check mim_line [regexp -line {^XCDG X VDD_IN sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=1$} $txt]
 check pair_subckts [expr {[regexp -line {^\.subckt mnb D G S B$} $txt] && [regexp -line {^\.subckt mpc D G S B$} $txt]}]
 set flat [irc::curmon_flat]
 set nmos 0; set ncap 0

@@ -42,7 +42,7 @@ fingers, so 2000 extracted w=1.2 devices match it).
 | X restore | MPX | pfet_01v8_lvt | 0.84 | 0.35 | 1 | 1 | X CB VDD_IN VDD_IN |
 | INVo n | MNO | nfet_01v8_lvt | 0.84 | 0.5 | 1 | 1 | ALARM X VSS VSS |
 | INVo p | MPO | pfet_01v8_lvt | 0.42 | 1 | 1 | 1 | ALARM X VDD_IN VDD_IN |
-| C_dg (~200 fF) | CDG | cap_mim_m3_1 | 10 | 10 | - | 1 | c0 (capm, top) = X, c1 (met3, bottom) = VDD_IN |
+| C_dg (~130 fF) | CDG | cap_mim_m3_1 | 8 | 8 | - | 1 | c0 (capm, top) = X, c1 (met3, bottom) = VDD_IN |
 | C_out (~100 fF) | COUT | cap_mim_m3_1 | 7 | 7 | - | 1 | c0 (capm, top) = ALARM, c1 (met3, bottom) = VSS |
 
 Pair = two series devices, shared gate: `MA` from S to `MID`, `MB` from `MID` to D
@@ -52,7 +52,7 @@ source (each pair in its own n-well: MA's well = VDD_OUT, MB's well = REP).
 
 MIM line, as both ext2spice (`device csubcircuit ... *mimcap *m3`: capm
 terminal first) and the kit symbol's lvs_format (pins c0 c1) emit it:
-`XCDG X VDD_IN sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1`.
+`XCDG X VDD_IN sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=1`.
 
 Replica placement (analysis): the replica finger sits in the pass array's centre
 row, so the row reads `... VDD_IN |MP| VDD_OUT |MRDL| VDD_IN |MR| REP |MRDR| VDD_OUT |MP| VDD_IN ...`
@@ -81,3 +81,7 @@ the schematic netlist written fresh by `irc::curmon_views` into `build/bench/cur
 MOS lines without `ad=` get the kit symbols' junction geometry (as xschem's
 simulation netlist does), so schematic drains carry junction capacitance.
 The SET bench flattens whichever netlist it is given and strikes every MOS drain.
+- C_dg 10x10 -> 8x8 um (lead, after extraction): the R+C extracted trip delay was
+  203 ns at fs 125 C 1.32 V (limit 200 ns) while the deglitch had 56 ns above its
+  27 ns limit. With 8x8 the schematic delay is 99..121 ns and the deglitch 66..78 ns
+  (short form); post-layout delay 133..150 ns (tt, ss -40 C 1.08 V, ff 125 C 1.32 V).
