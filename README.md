@@ -20,6 +20,14 @@ a pair (all its fingers); with `-nf N` each finger is W/N wide. The same W
 appears in the .spice, the .sch (the kit symbols' `W` is total width) and
 what netgen compares after extraction.
 
+## The signed-off cells (cells/, rebuilt by `make` from cells/recipe.tcl)
+| cell | what it is |
+|---|---|
+| `mnp` | redundant pair, nfet_01v8_lvt W=1 L=20 per device (the mirror unit the hand analysis chose; the brief's example -w 2 -l 1 misses three mirror rows) |
+| `mir4`, `mir4_ring` | 1:4 mirror of mnp pairs, ABBA common centroid, one dummy each end; and the same inside a closed p-tap ring |
+| `mpp` | redundant pair, pfet_01v8_lvt W=4 L=0.35 (the brief's session) |
+| `curmon` | the supply-current monitor, laid out whole: 2000-finger pass device with a centre replica, redundant-pair bias mirror (5:4:1:1:1) in a p-tap ring, common-gate comparator pairs in n-tap rings, deglitch and output stage with MIM capacitors; `curmon.lef`, datasheet `docs/curmon.md`, behavioural model `verilog/curmon_alarm.v` |
+
 ## Prerequisites
 Magic 8.3, netgen 1.5, xschem 3.4, ngspice (45 used), tclsh 8.6, and
 `PDK_ROOT` pointing at a folder holding `sky130A` (open_pdks). A missing
