@@ -374,7 +374,9 @@ proc run_setsweep {form} {
             [expr {$q*1e15}] [expr {$err*100}] [ss::eng [dict get $m dpk] A] [ss::eng [dict get $m tout] s] [ss::eng [dict get $m qout] C]]
     }
     # ---- plots and report
-    set docs [file join $::root docs]
+    # the committed report comes from the full form; the short form (CI)
+    # writes its copy under build/
+    set docs [expr {$form eq "full" ? [file join $::root docs] : [bdir bench setsweep report]}]
     file mkdir $docs
     set series {}
     foreach {kind col lab} {single 2 "single" pair 3 "pair"} {
