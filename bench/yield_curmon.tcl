@@ -4,7 +4,6 @@
 # setseed/mc_source. The deglitch per run is bisected in 7 steps over
 # 20..200 ns (1.4 ns resolution; the bench uses 10 steps).
 source [file join $::root bench curmon_lib.tcl]
-source [file join $::root bench trip.tcl]
 
 namespace eval ycm {
     variable dut ""
@@ -41,10 +40,14 @@ proc ycm::dc_deck {seeds section pex} {
     return "$d[yield::loop $seeds $b]"
 }
 
+# The per-run trip uses a shorter ramp than the trip bench (12 -> 28 mA in
+# 16 us, 1 mA/us; the ~0.12 us alarm delay reads ~0.12 mA high): a run's
+# trip is held against the 15..25 mA window, and the bench's 65 us ramp
+# would make 500 runs take half an hour.
 proc ycm::trip_deck {seeds section pex} {
-    set d [head $section $pex [tripb::load] "yield: curmon trip"]
+    set i0 12e-3; set i1 28e-3; set t0 1e-6; set tr 16e-6
+    set d [head $section $pex "Iload vout 0 PWL(0 $i0 $t0 $i0 [expr {$t0+$tr}] $i1)" "yield: curmon trip"]
     set h [expr {$yield::vdd / 2.0}]
-    set i0 $tripb::i0; set i1 $tripb::i1; set t0 $tripb::t0; set tr $tripb::tr
     set b "  tran 20n [expr {$t0 + $tr}]\n  meas tran ttrip when v(alarm)=$h rise=1\n"
     append b "  let itrip = ($i0 + (ttrip - $t0)*[expr {($i1-$i0)/$tr}])*1000\n"
     append b "  echo \"Y \$s trip_threshold \$&itrip\"\n"
