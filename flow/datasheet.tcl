@@ -22,7 +22,7 @@ foreach f [lsort [glob -nocomplain -directory [build_root]/results *.res]] {
         if {[llength $fl] != 3} continue
         lassign $fl id cond val
         if {![dict exists $spec $id]} continue
-        set stage [expr {$post || [regexp {\mpost\M} $cond] ? "post" : "pre"}]
+        set stage [expr {$post || [regexp {\mpost\M|layout} $cond] ? "post" : "pre"}]
         dict lappend figs $id [list $cond $val $stage]
     }
 }
@@ -86,6 +86,9 @@ foreach id $order {
         if {$wm < 0} { set verdict FAIL }
     }
     if {!$any} { set verdict "not measured" }
+    if {$any && $verdict eq "PASS" && "not measured" in $cells} {
+        set verdict [expr {[lindex $cells 0] eq "not measured" ? "PASS (post only)" : "PASS (pre-layout only)"}]
+    }
     append d "| $id | [dict get $s brief] | [dict get $s ours] | [dict get $s unit] | [join $cells { | }] | $verdict |\n"
 }
 
