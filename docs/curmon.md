@@ -222,6 +222,10 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | startup_time | ff_125C_1.32V_fast | pre | 0.077 | 0.923 |
 | startup_time | ff_125C_1.32V_slow | pre | 0 | 1 |
 
+## Low-voltage yield
+
+**Yield: 100.0 % (500 of 500), 95 % interval 99.2 .. 100.0 % (Wilson).** (500 runs, docs/yield.md).
+
 ## Plots and pictures
 
 ![Layout (Magic, rendered by KLayout)](curmon-layout.png)
