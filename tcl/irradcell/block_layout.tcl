@@ -126,8 +126,10 @@ proc irc::block {kind args} {
     set work [file join $dir .irc_block_[pid]]
     file delete -force $work
     file mkdir $work
-    set stage ""; set tmp ""
-    if {[catch {
+    # one staging transaction (irc::with_stage): the layout and the views are
+    # both staged, so a failure anywhere leaves nothing written
+    try {
+      with_stage $dir {
         # ---- children (built in the scratch folder)
         # layout names of the pair units (the views' mnb/mpc subckts are the
         # designer's; a standalone mpc has no n-tap near its top, so only the
@@ -165,7 +167,6 @@ proc irc::block {kind args} {
         }
         if {$g eq ""} { error $gerr }
         # ---- the block cell
-        set stage [stage_begin $dir]
         magic::addpath $work
         set tmp [lay_begin]
         foreach pl [dict get $g places] {
@@ -178,15 +179,10 @@ proc irc::block {kind args} {
         lay_save $tmp $name $stage
         set tmp ""
         foreach f [glob -directory $work *.mag] { file copy -force $f $stage }
-        stage_commit $stage $dir
-        set stage ""
-        curmon_views [dict create name $name ratio $count] $dir
+        curmon_views [dict create name $name ratio $count] $stage
+      }
+    } finally {
         blk_clean $work
-    } err opts]} {
-        lay_abort $tmp
-        stage_abort $stage
-        blk_clean $work
-        return -options $opts $err
     }
     variable blk_last $g
     return $name
