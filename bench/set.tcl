@@ -33,6 +33,7 @@ namespace eval setb {
 proc setb::deck {corner vdd els strikes} {
     variable q; variable tr; variable tf; variable t0; variable gap
     set d "* curmon SET ($corner $vdd V)\n.lib [bench::modellib] $corner\n.option numdgt=8\n"
+    if {[cmb::tag] eq "post"} { append d ".options klu\n" }
     append d "Vin vin 0 DC $vdd\nIref 0 iref DC $cmb::iref\nIload vout 0 DC 10m\n"
     foreach e $els { append d [join $e " "] "\n" }
     set k 0
@@ -55,26 +56,40 @@ proc setb::deck {corner vdd els strikes} {
     return $d
 }
 
+# Group the drains of MOS (cmb::flat_dut's list) by (net, polarity, bulk):
+# one strike per group. Returns {strikes groups rail}: strikes as
+# {id node pol bulk key} (node, bulk: the first drain's own nodes), groups
+# key -> instances, rail: drains on VSS. EXTRACTED: an R+C extraction splits
+# a net into subnodes (NET.t12, NET.n3, which flattening writes NET_t12,
+# NET_n3), grouped by their net; a schematic net may end so by its own name,
+# so only then.
+proc setb::strikes {mos extracted} {
+    set sub [expr {$extracted ? {[._][tn][0-9]+$} : {^$}}]
+    set groups [dict create]
+    set node [dict create]
+    set rail {}
+    foreach m $mos {
+        lassign $m inst pol d g s b
+        set key [list [regsub $sub $d ""] $pol [regsub $sub $b ""]]
+        set dn [lindex $key 0]
+        if {$dn eq "0" || [string toupper $dn] eq "VSS"} { lappend rail $inst; continue }
+        if {![dict exists $node $key]} { dict set node $key [list $d $b] }
+        dict lappend groups $key $inst
+    }
+    set strikes {}
+    set id 0
+    dict for {key insts} $groups {
+        lassign [dict get $node $key] d b
+        lappend strikes [list [incr id] $d [lindex $key 1] $b $key]
+    }
+    return [list $strikes $groups $rail]
+}
+
 proc run_set {form} {
     set dir [bench::rundir set]
     set dut [cmb::dut $dir]
     lassign [cmb::flat_dut $dut] els mos
-    # group drains by (net, polarity, bulk)
-    set groups [dict create]
-    set rail {}
-    # an R+C extraction splits a net into subnodes (NET.t12, NET.n3): group
-    # by the net, strike the first drain's own subnode
-    foreach m $mos {
-        lassign $m inst pol d g s b
-        set dn [regsub {\.[tn][0-9]+$} $d ""]
-        set bn [regsub {\.[tn][0-9]+$} $b ""]
-        if {$dn eq "0" || [string toupper $dn] eq "VSS"} { lappend rail $inst; continue }
-        if {![dict exists $groups [list $dn $pol $bn]]} { dict set node [list $dn $pol $bn] [list $d $b] }
-        dict lappend groups [list $dn $pol $bn] $inst
-    }
-    set strikes {}
-    set id 0
-    dict for {key insts} $groups { lappend strikes [list [incr id] {*}[lindex [dict get $node $key] 0] [lindex $key 1] [lindex [dict get $node $key] 1]] }
+    lassign [setb::strikes $mos [expr {[cmb::tag] eq "post"}]] strikes groups rail
     set nodes [lsort -unique [lmap s $strikes {lindex $s 1}]]
     cmb::log "[llength $mos] MOS drains in the flattened netlist: [llength $strikes] distinct strikes (net, polarity, bulk) on [llength $nodes] nodes; [llength $rail] drains on VSS (a bench rail, no strike)"
     set pvt {{tt 1.08} {ss 1.08}}
@@ -99,17 +114,17 @@ proc run_set {form} {
         dict for {t txt} $logs { if {[string match set_${c}_${v}_* $t]} { lappend res {*}[cmb::results $txt] } }
         set worst -1e9; set wid ""
         foreach s $strikes {
-            lassign $s id net pol bulk
+            lassign $s id net pol bulk key
             set ex [cmb::need $res "set $id"]
             set qf [cmb::need $res "q $id"]
             if {abs($qf - 27.0) > 0.27} { lappend qbad "$c/$id:$qf fC" }
             set qlo [expr {min($qlo, $qf)}]; set qhi [expr {max($qhi, $qf)}]
-            set insts [dict get $groups [list $net $pol $bulk]]
+            set insts [dict get $groups $key]
             foreach i $insts {
                 cmb::log [format "%-5s %-4.2f drain %-22s %s-drain on %-18s bulk %-8s ALARM +%6.2f %%VDD  (Q %.3f fC)" $c $v $i $pol $net $bulk $ex $qf]
             }
             if {$ex > $worst} { set worst $ex; set wid "$net/$pol" }
-            bench::result set_immunity [format "%s_27C_%.2fV_%s_%s_%s" $c $v [cmb::netname $net] $pol [cmb::netname $bulk]] [format %.3f $ex]
+            bench::result set_immunity [format "%s_27C_%.2fV_%s_%s_%s" $c $v [cmb::netname [lindex $key 0]] $pol [cmb::netname [lindex $key 2]]] [format %.3f $ex]
         }
         cmb::log [format "%s %.2f V: worst ALARM excursion %.2f %%VDD at %s" $c $v $worst $wid]
     }
