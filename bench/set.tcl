@@ -12,7 +12,8 @@
 # Strikes are 300 ns apart in one transient per deck (the circuit is back
 # at rest long before the next: baseline = V(ALARM) at the strike), so
 # each is alone. The step near a strike is bounded by the PWL's own
-# breakpoints (tr/20 and up) and a 1 ns cap overall; the bench integrates
+# breakpoints (tr/20 and up) and a 1 ns cap overall (5 ns on the R+C
+# extracted netlist, PEX=1, in twice as many decks); the bench integrates
 # each injected current and fails unless it is within 1 % of 27 fC.
 # Figure: set_immunity = (max V(ALARM) within 300 ns - baseline)/VDD*100.
 # Conditions (spec): Iload = 10 mA, 27 C, 1.08 V, tt and ss (short and full;
@@ -28,6 +29,13 @@ namespace eval setb {
     variable t0 200e-9
     variable gap 300e-9
     variable nchunk 4
+    # the R+C netlist evaluates 2000 pass fingers a step (~20x slower): more,
+    # shorter decks, and a 5 ns step cap between strikes (the strike itself
+    # is bounded by the PWL's breakpoints; ALARM's response, tens of ns, by
+    # the truncation-error control)
+    variable nchunk_post 8
+    variable tmax 1n
+    variable tmax_post 5n
 }
 
 proc setb::deck {corner vdd els strikes} {
@@ -52,7 +60,7 @@ proc setb::deck {corner vdd els strikes} {
         incr k
     }
     set tstop [expr {$t0 + $k*$gap}]
-    append d ".control\noption temp=27\ntran 0.2n $tstop 0 1n\n$meas.endc\n.end\n"
+    append d ".control\noption temp=27\ntran 0.2n $tstop 0 [expr {[cmb::tag] eq "post" ? $setb::tmax_post : $setb::tmax}]\n$meas.endc\n.end\n"
     return $d
 }
 
@@ -95,11 +103,12 @@ proc run_set {form} {
     set pvt {{tt 1.08} {ss 1.08}}
     if {$form eq "full"} { lappend pvt {ff 1.08} {tt 1.32} {ss 1.32} }
     set n [llength $strikes]
-    set per [expr {int(ceil(double($n)/$setb::nchunk))}]
+    set nchunk [expr {[cmb::tag] eq "post" ? $setb::nchunk_post : $setb::nchunk}]
+    set per [expr {int(ceil(double($n)/$nchunk))}]
     set decks [dict create]
     foreach cv $pvt {
         lassign $cv c v
-        for {set k 0} {$k < $setb::nchunk} {incr k} {
+        for {set k 0} {$k < $nchunk} {incr k} {
             set part [lrange $strikes [expr {$k*$per}] [expr {($k+1)*$per - 1}]]
             if {![llength $part]} continue
             dict set decks set_${c}_${v}_$k [setb::deck $c $v $els $part]
