@@ -27,9 +27,31 @@ proc sub::nodes {dut} {
     set have {}
     set txt [join [cmb::spice_lines $dut] \n]
     foreach n {REP CG CMP X} {
-        if {[regexp -nocase "\\s$n\\s" " $txt "]} { lappend have xdut.[string tolower $n] }
+        if {[regexp -nocase "\\s$n\\s" " $txt "]} {
+            lappend have xdut.[string tolower $n]
+        } elseif {[cmb::tag] eq "post"} {
+            lappend have xdut.[string tolower [extracted_name $n $txt]]
+        }
     }
     return [concat {vin vout alarm} $have]
+}
+
+# Magic names an unlabelled net after a device terminal on it (XCB.S: the
+# source of instance XCB; layout instances carry the schematic's names).
+# The extracted name of schematic net N: the first INST.T, over the
+# schematic's devices with terminal T (D G S B) on N, found in TXT.
+proc sub::extracted_name {n txt} {
+    set sch [cmb::spice_lines [file join $::root cells curmon.spice]]
+    foreach l $sch {
+        set f [regexp -all -inline {\S+} $l]
+        if {![string match -nocase x* [lindex $f 0]] || [llength $f] < 6} continue
+        foreach t {D G S B} node [lrange $f 1 4] {
+            if {![string equal -nocase $node $n]} continue
+            set cand "[lindex $f 0].$t"
+            if {[regexp -nocase "\\s[string map {. \\.} $cand]\\s" " $txt "]} { return $cand }
+        }
+    }
+    error "startup: net $n of the schematic has no extracted name (INST.T) in the netlist"
 }
 
 proc sub::deck {corner tvs dut dir} {
@@ -98,6 +120,8 @@ proc sub::analyse {file v tr tset nodes} {
     return [list [expr {100.0*$amax/$v}] [expr {($last - $t90)*1e9}] $vhi]
 }
 
+proc sub::tag {c tv} { lassign $tv T v; return [cmb::netname su_${c}_${T}_$v] }
+
 proc run_startup {form} {
     variable sub::ramps
     set dir [bench::rundir startup]
@@ -108,16 +132,19 @@ proc run_startup {form} {
         set pvt [cmb::pvt full]
     }
     set g [cmb::by_corner $pvt]
+    # one deck per (corner, T, VDD): two ramps each, all in parallel
     set decks [dict create]
-    dict for {c tvs} $g { dict set decks su_$c [sub::deck $c $tvs $dut $dir] }
+    dict for {c tvs} $g {
+        foreach tv $tvs { dict set decks [sub::tag $c $tv] [sub::deck $c [list $tv] $dut $dir] }
+    }
     set logs [bench::ngspice_par $dir $decks]
     set nodes [sub::nodes $dut]
     cmb::log "observed nodes: $nodes"
     set vok [dict create]
     set false {}
     dict for {c tvs} $g {
-        set res [cmb::results [dict get $logs su_$c]]
         foreach tv $tvs {
+            set res [cmb::results [dict get $logs [sub::tag $c $tv]]]
             lassign $tv T v
             if {![dict exists $vok $v]} { dict set vok $v 1 }
             foreach {r rt} $sub::ramps {

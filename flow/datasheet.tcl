@@ -107,6 +107,23 @@ if {[file exists $yf]} {
     if {[regexp {\*\*Yield:[^*]*\*\*} $yt yl]} { append d "\n## Low-voltage yield\n\n$yl (500 runs, docs/yield.md).\n" }
 }
 
+set yp [file join $root docs yield-process.md]
+if {[file exists $yp]} {
+    set fh [open $yp]; set yt [read $fh]; close $fh
+    if {[regexp {\*\*Yield:[^*]*\*\*} $yt yl] && [regexp {(\d+) samples} $yt -> yn]} {
+        append d "\nWith process variation too (section mc, about typical, plus mismatch): $yl ($yn runs, docs/yield-process.md).\n"
+    }
+}
+set pt [file join $root docs postlayout-trip.md]
+if {[file exists $pt]} {
+    set fh [open $pt]; set tt [read $fh]; close $fh
+    if {[regexp {(?s)\n(\| condition .*?)\n\n} $tt -> tab]} {
+        append d "\n## After layout: the trip threshold\n\n"
+        append d "The extracted trip sits 2-3 mA below the schematic's (inside the window). "
+        append d "Measured cause (docs/postlayout-trip.md, analysis/pass_vsd.tcl): the replica finger sees more VSD than the mean pass finger:\n\n$tab\n"
+    }
+}
+
 append d "\n## Plots and pictures\n\n"
 foreach {png cap} {
     curmon-layout.png   "Layout (Magic, rendered by KLayout)"
