@@ -38,6 +38,13 @@ namespace eval setb {
     variable tmax_post 5n
 }
 
+# The last breakpoint time of the PWL in a SPICE source text.
+proc setb::pwl_end {src} {
+    if {![regexp {PWL\(([^)]*)\)} $src -> body]} { error "set: no PWL in the strike source" }
+    set nums [regexp -all -inline {[-+0-9.eE]+} [regsub -all {\n\+} $body " "]]
+    return [lindex $nums end-1]
+}
+
 proc setb::deck {corner vdd els strikes} {
     variable q; variable tr; variable tf; variable t0; variable gap
     set d "* curmon SET ($corner $vdd V)\n.lib [bench::modellib] $corner\n.option numdgt=8\n"
@@ -50,11 +57,15 @@ proc setb::deck {corner vdd els strikes} {
         lassign $s id net pol bulk
         set at [expr {$t0 + $k*$gap}]
         set dir [expr {$pol eq "n" ? "sink" : "source"}]
-        append d [irc::set_dexp_lines -net $net -q $q -tr $tr -tf $tf -at $at -name s$id -dir $dir -ref $bulk] "\n"
+        set src [irc::set_dexp_lines -net $net -q $q -tr $tr -tf $tf -at $at -name s$id -dir $dir -ref $bulk]
+        append d $src "\n"
         set te [expr {$at + $gap - 1e-9}]
         append meas "meas tran ab$id find v(alarm) at=$at\n"
         append meas "meas tran am$id max v(alarm) from=$at to=$te\n"
-        append meas "meas tran qq$id integ i(vsetq_s$id) from=[expr {$at - 1e-9}] to=[expr {$at + 2e-9}]\n"
+        # integrate exactly over the PWL (its first and last breakpoints are
+        # time points): a window end between two coarse steps after the
+        # pulse would be interpolated (+5 % at a 5 ns step cap)
+        append meas "meas tran qq$id integ i(vsetq_s$id) from=$at to=[setb::pwl_end $src]\n"
         append meas "let ex = (am$id - ab$id)/$vdd*100\nlet qf = qq$id*1e15\n"
         append meas "echo \"R set $id \$&ex\"\necho \"R q $id \$&qf\"\n"
         incr k
