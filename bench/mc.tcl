@@ -5,12 +5,16 @@
 # every run is reproducible. Trip by a slow load ramp (14 -> 26 mA over
 # 24 us, 0.5 mA/us: the ~0.1 us alarm delay adds < 0.05 mA).
 # One figure per run (trip_threshold, cond ss_mm_27C_1.08V_runK); mean and
-# sigma logged. short: 40 runs at 27 C; full: 40 runs each at -40/27/125 C.
+# sigma logged. short: 10 runs at 27 C (CI's 40-sample Monte Carlo is the
+# yield bench's, tests/t_yield.tcl, which measures the trip in every sample
+# at the same section, VDD and temperature); full: 40 runs each at
+# -40/27/125 C.
 # The runs are split over parallel decks (seeds stay fixed per run).
 source [file join [file dirname [file normalize [info script]]] curmon_lib.tcl]
 
 namespace eval mcb {
     variable nrun 40
+    variable nrun_short 10
     variable ndeck 8
     variable i0 14e-3
     variable i1 26e-3
@@ -31,15 +35,16 @@ proc mcb::deck {T first last dut} {
 }
 
 proc run_mc {form} {
-    variable mcb::nrun; variable mcb::ndeck
+    variable mcb::ndeck
+    set nrun [expr {$form eq "full" ? $mcb::nrun : $mcb::nrun_short}]
     set dir [bench::rundir mc]
     set dut [cmb::dut $dir]
     set temps [expr {$form eq "full" ? {-40 27 125} : {27}}]
-    set per [expr {int(ceil(double($mcb::nrun)/$mcb::ndeck))}]
+    set per [expr {int(ceil(double($nrun)/$mcb::ndeck))}]
     set decks [dict create]
     foreach T $temps {
         for {set k 0} {$k < $mcb::ndeck} {incr k} {
-            set a [expr {1 + $k*$per}]; set b [expr {min($mcb::nrun, ($k+1)*$per)}]
+            set a [expr {1 + $k*$per}]; set b [expr {min($nrun, ($k+1)*$per)}]
             if {$a > $b} continue
             dict set decks mc_${T}_$k [mcb::deck $T $a $b $dut]
         }
@@ -49,7 +54,7 @@ proc run_mc {form} {
     dict for {t txt} $logs { lappend res {*}[cmb::results $txt] }
     foreach T $temps {
         set v {}
-        for {set r 1} {$r <= $mcb::nrun} {incr r} {
+        for {set r 1} {$r <= $nrun} {incr r} {
             set x [cmb::need $res "mc $T $r"]
             lappend v $x
             bench::result trip_threshold [format "ss_mm_%sC_1.08V_run%d" $T $r] $x
