@@ -13,7 +13,8 @@ lassign [spec::load [file join $root spec curmon.spec]] spec order errs
 set figs [dict create]
 foreach f [lsort [glob -nocomplain -directory [build_root]/results *.res]] {
     set base [file rootname [file tail $f]]
-    if {[string match yield* $base]} continue
+    # the CI yield figure (yield.res) is a row; the other reports are quoted below
+    if {$base ne "yield" && [string match yield* $base]} continue
     set post [string match *_post $base]
     set fh [open $f]; set lines [split [read $fh] \n]; close $fh
     foreach line $lines {

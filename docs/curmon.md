@@ -22,19 +22,19 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 
 | row | brief | ours | unit | pre-layout worst (condition) | margin | post-layout worst (condition) | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| supply_range | 1.08..1.32 | 1.08..1.32 | V | 1.08 (all_runs_1.08V, 3 conditions) | 0 | not measured | - | PASS (pre-layout only) |
+| supply_range | 1.08..1.32 | 1.08..1.32 | V | 1.08 (all_runs_1.08V, 3 conditions) | 0 | 1.08 (all_runs_1.08V, 3 conditions) | 0 | PASS |
 | ratio_err_typ | 2 | 2 | % | 0.098 (tt 27C 1.2V pre, 1 conditions) | 1.902 | 0.098 (tt 27C 1.2V post, 1 conditions) | 1.902 | PASS |
 | ratio_err_mc | 5 | 5 | % | 2.449 (ss_mm 27C 1.08V 40 runs pre, 2 conditions) | 2.551 | 3.169 (ss_mm 27C 1.08V 40 runs post, 2 conditions) | 1.831 | PASS |
 | compliance_shift | 3 | 3 | % | 2.607 (ff -40C 1.08V pre, 5 conditions) | 0.393 | 2.607 (ff -40C 1.08V post, 5 conditions) | 0.393 | PASS |
 | pass_drop | 60 | 60 | mV | 47.95 (sf_-40C_1.08V, 4 conditions) | 12.05 | 57.06 (sf_-40C_1.08V, 4 conditions) | 2.944 | PASS |
-| trip_threshold | 15..25 | 15..25 | mA | 21.65 (ss_mm_27C_1.08V_run26, 45 conditions) | 3.35 | 16.21 (ff_125C_1.32V, 3 conditions) | 1.208 | PASS |
+| trip_threshold | 15..25 | 15..25 | mA | 21.38 (ss_mm_27C_1.08V_run5, 15 conditions) | 3.617 | 16.21 (ff_125C_1.32V, 3 conditions) | 1.213 | PASS |
 | trip_delay | 200 | 200 | ns | 121.1 (fs_125C_1.32V, 5 conditions) | 78.89 | 150.3 (ff_125C_1.32V, 3 conditions) | 49.71 | PASS |
-| deglitch | 5 | 27 | ns | 65.84 (tt_27C_1.20V, 5 conditions) | 38.84 | not measured | - | PASS (pre-layout only) |
-| set_immunity | 50 | 50 | %VDD | 19.43 (ss_27C_1.08V_alarm_p_vin, 74 conditions) | 30.57 | not measured | - | PASS (pre-layout only) |
+| deglitch | 5 | 27 | ns | 65.84 (tt_27C_1.20V, 5 conditions) | 38.84 | 70.49 (tt_27C_1.20V, 3 conditions) | 43.49 | PASS |
+| set_immunity | 50 | 50 | %VDD | 19.43 (ss_27C_1.08V_alarm_p_vin, 74 conditions) | 30.57 | 15.51 (ss_27C_1.08V_xdut_alarm_p_xdut_vdd_in, 78 conditions) | 34.49 | PASS |
 | iq | 15 | 15 | uA | 12.53 (fs_125C_1.32V, 5 conditions) | 2.474 | 12.02 (ff_125C_1.32V, 3 conditions) | 2.98 | PASS |
 | area | 0.015 | 0.015 | mm2 | not measured | - | 0.01388 (layout bbox 162.650x85.330um, 1 conditions) | 0.001121 | PASS (post only) |
-| yield_ci | - | 92.5 | % | not measured | - | not measured | - | not measured |
-| startup_time | - | 1 | us | 0.193 (ss_-40C_1.08V_fast, 10 conditions) | 0.807 | not measured | - | PASS (pre-layout only) |
+| yield_ci | - | 92.5 | % | 100 (ss_mm 1.08V 40 runs, 1 conditions) | 7.5 | not measured | - | PASS (pre-layout only) |
+| startup_time | - | 1 | us | 0.193 (ss_-40C_1.08V_fast, 10 conditions) | 0.807 | 0.203 (ss_-40C_1.08V_fast, 10 conditions) | 0.797 | PASS |
 
 ## Every measured figure
 
@@ -43,6 +43,9 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | supply_range | all_runs_1.08V | pre | 1.08 | 0 |
 | supply_range | all_runs_1.20V | pre | 1.2 | 0.12 |
 | supply_range | all_runs_1.32V | pre | 1.32 | 0 |
+| supply_range | all_runs_1.08V | post | 1.08 | 0 |
+| supply_range | all_runs_1.20V | post | 1.2 | 0.12 |
+| supply_range | all_runs_1.32V | post | 1.32 | 0 |
 | ratio_err_typ | tt 27C 1.2V pre | pre | 0.098 | 1.902 |
 | ratio_err_typ | tt 27C 1.2V post | post | 0.098 | 1.902 |
 | ratio_err_mc | tt_mm 27C 1.2V 40 runs pre | pre | 2.394 | 2.606 |
@@ -77,36 +80,6 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | trip_threshold | ss_mm_27C_1.08V_run8 | pre | 20.15 | 4.854 |
 | trip_threshold | ss_mm_27C_1.08V_run9 | pre | 20.84 | 4.155 |
 | trip_threshold | ss_mm_27C_1.08V_run10 | pre | 20.78 | 4.218 |
-| trip_threshold | ss_mm_27C_1.08V_run11 | pre | 20.62 | 4.377 |
-| trip_threshold | ss_mm_27C_1.08V_run12 | pre | 19.84 | 4.839 |
-| trip_threshold | ss_mm_27C_1.08V_run13 | pre | 20.01 | 4.985 |
-| trip_threshold | ss_mm_27C_1.08V_run14 | pre | 21.01 | 3.986 |
-| trip_threshold | ss_mm_27C_1.08V_run15 | pre | 20.22 | 4.776 |
-| trip_threshold | ss_mm_27C_1.08V_run16 | pre | 21.34 | 3.657 |
-| trip_threshold | ss_mm_27C_1.08V_run17 | pre | 21.59 | 3.412 |
-| trip_threshold | ss_mm_27C_1.08V_run18 | pre | 21.11 | 3.891 |
-| trip_threshold | ss_mm_27C_1.08V_run19 | pre | 20.76 | 4.244 |
-| trip_threshold | ss_mm_27C_1.08V_run20 | pre | 20.98 | 4.017 |
-| trip_threshold | ss_mm_27C_1.08V_run21 | pre | 20.1 | 4.903 |
-| trip_threshold | ss_mm_27C_1.08V_run22 | pre | 21.15 | 3.851 |
-| trip_threshold | ss_mm_27C_1.08V_run23 | pre | 19.64 | 4.645 |
-| trip_threshold | ss_mm_27C_1.08V_run24 | pre | 20.52 | 4.48 |
-| trip_threshold | ss_mm_27C_1.08V_run25 | pre | 20.62 | 4.376 |
-| trip_threshold | ss_mm_27C_1.08V_run26 | pre | 21.65 | 3.35 |
-| trip_threshold | ss_mm_27C_1.08V_run27 | pre | 20.94 | 4.055 |
-| trip_threshold | ss_mm_27C_1.08V_run28 | pre | 20.67 | 4.331 |
-| trip_threshold | ss_mm_27C_1.08V_run29 | pre | 21.5 | 3.499 |
-| trip_threshold | ss_mm_27C_1.08V_run30 | pre | 21.22 | 3.78 |
-| trip_threshold | ss_mm_27C_1.08V_run31 | pre | 21.14 | 3.861 |
-| trip_threshold | ss_mm_27C_1.08V_run32 | pre | 21 | 4.002 |
-| trip_threshold | ss_mm_27C_1.08V_run33 | pre | 20.48 | 4.517 |
-| trip_threshold | ss_mm_27C_1.08V_run34 | pre | 21.56 | 3.44 |
-| trip_threshold | ss_mm_27C_1.08V_run35 | pre | 20.69 | 4.314 |
-| trip_threshold | ss_mm_27C_1.08V_run36 | pre | 20.38 | 4.618 |
-| trip_threshold | ss_mm_27C_1.08V_run37 | pre | 20.31 | 4.69 |
-| trip_threshold | ss_mm_27C_1.08V_run38 | pre | 21.2 | 3.798 |
-| trip_threshold | ss_mm_27C_1.08V_run39 | pre | 19.74 | 4.741 |
-| trip_threshold | ss_mm_27C_1.08V_run40 | pre | 19.99 | 4.989 |
 | trip_threshold | tt_27C_1.20V | pre | 20.63 | 4.371 |
 | trip_threshold | ss_-40C_1.08V | pre | 20.9 | 4.098 |
 | trip_threshold | ff_125C_1.32V | pre | 19.69 | 4.693 |
@@ -114,7 +87,7 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | trip_threshold | fs_125C_1.32V | pre | 19.38 | 4.375 |
 | trip_threshold | tt_27C_1.20V | post | 17.48 | 2.478 |
 | trip_threshold | ss_-40C_1.08V | post | 18.76 | 3.764 |
-| trip_threshold | ff_125C_1.32V | post | 16.21 | 1.208 |
+| trip_threshold | ff_125C_1.32V | post | 16.21 | 1.213 |
 | trip_delay | tt_27C_1.20V | pre | 98.54 | 101.5 |
 | trip_delay | ss_-40C_1.08V | pre | 106.7 | 93.27 |
 | trip_delay | ff_125C_1.32V | pre | 113.1 | 86.86 |
@@ -128,6 +101,9 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | deglitch | ff_125C_1.32V | pre | 71.31 | 44.31 |
 | deglitch | sf_-40C_1.08V | pre | 78.15 | 51.15 |
 | deglitch | fs_125C_1.32V | pre | 77.88 | 50.88 |
+| deglitch | tt_27C_1.20V | post | 70.49 | 43.49 |
+| deglitch | ss_-40C_1.08V | post | 82.8 | 55.8 |
+| deglitch | ff_125C_1.32V | post | 78.15 | 51.15 |
 | set_immunity | tt_27C_1.08V_vout_p_vin | pre | 0 | 50 |
 | set_immunity | tt_27C_1.08V_xdut_rep_p_vin | pre | 0 | 50 |
 | set_immunity | tt_27C_1.08V_xdut_xbd1_mid_n_0 | pre | 0 | 50 |
@@ -202,6 +178,84 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | set_immunity | ss_27C_1.08V_xdut_x_p_vin | pre | 0.2 | 49.8 |
 | set_immunity | ss_27C_1.08V_alarm_n_0 | pre | 0 | 50 |
 | set_immunity | ss_27C_1.08V_alarm_p_vin | pre | 19.43 | 30.57 |
+| set_immunity | tt_27C_1.08V_xdut_xmna_g_n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_vdd_in_p_xdut_vdd_in | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_vdd_out_p_xdut_vdd_in | post | 0.001 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xcb_s_p_xdut_vdd_in | post | 0.007 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_alarm_n_xdut_vss | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xcb_s_n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_5156_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xmna_d_n_xdut_vss | post | 0.181 | 49.82 |
+| set_immunity | tt_27C_1.08V_xdut_xca_d_n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_vdd_out_p_xdut_vdd_out | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xca_d_p_xdut_vdd_out | post | 0.005 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_a_11120_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xmna_g_p_xdut_xcb_s | post | 0.05 | 49.95 |
+| set_immunity | tt_27C_1.08V_xdut_xmna_d_p_xdut_vdd_in | post | 0.343 | 49.66 |
+| set_immunity | tt_27C_1.08V_xdut_a_17084_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_25036_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_vss_n_xdut_vss | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xmsw_d_p_xdut_vdd_in | post | 0.427 | 49.57 |
+| set_immunity | tt_27C_1.08V_xdut_xmsw_s_n_xdut_vss | post | 0.002 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_10332_6460__p_xdut_vdd_out | post | 0.042 | 49.96 |
+| set_immunity | tt_27C_1.08V_xdut_iref_n_xdut_vss | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_21060_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_7144_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_12292_6460__p_xdut_vdd_out | post | 0.004 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_14252_6460__p_xdut_xcb_s | post | 0.005 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_a_16212_6460__p_xdut_xcb_s | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xcb_s_p_xdut_xcb_s | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_3168_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_19072_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_13108_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_27024_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xmsw_g_p_xdut_vdd_in | post | 0.391 | 49.61 |
+| set_immunity | tt_27C_1.08V_xdut_alarm_p_xdut_vdd_in | post | 15.24 | 34.76 |
+| set_immunity | tt_27C_1.08V_xdut_a_1180_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xmsw_d_n_xdut_vss | post | 0.068 | 49.93 |
+| set_immunity | tt_27C_1.08V_xdut_a_15096_482__n_xdut_vss | post | 0.004 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_9132_482__n_xdut_vss | post | 0.002 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_23048_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xmsw_g_n_xdut_vss | post | 0.051 | 49.95 |
+| set_immunity | ss_27C_1.08V_xdut_xmna_g_n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_vdd_in_p_xdut_vdd_in | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_vdd_out_p_xdut_vdd_in | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xcb_s_p_xdut_vdd_in | post | 0.007 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_alarm_n_xdut_vss | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xcb_s_n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_5156_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xmna_d_n_xdut_vss | post | 0.187 | 49.81 |
+| set_immunity | ss_27C_1.08V_xdut_xca_d_n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_vdd_out_p_xdut_vdd_out | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xca_d_p_xdut_vdd_out | post | 0.005 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_a_11120_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xmna_g_p_xdut_xcb_s | post | 0.049 | 49.95 |
+| set_immunity | ss_27C_1.08V_xdut_xmna_d_p_xdut_vdd_in | post | 0.358 | 49.64 |
+| set_immunity | ss_27C_1.08V_xdut_a_17084_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_25036_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_vss_n_xdut_vss | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xmsw_d_p_xdut_vdd_in | post | 0.437 | 49.56 |
+| set_immunity | ss_27C_1.08V_xdut_xmsw_s_n_xdut_vss | post | 0.002 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_10332_6460__p_xdut_vdd_out | post | 0.047 | 49.95 |
+| set_immunity | ss_27C_1.08V_xdut_iref_n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_21060_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_7144_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_12292_6460__p_xdut_vdd_out | post | 0.004 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_14252_6460__p_xdut_xcb_s | post | 0.005 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_a_16212_6460__p_xdut_xcb_s | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xcb_s_p_xdut_xcb_s | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_3168_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_19072_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_13108_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_27024_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xmsw_g_p_xdut_vdd_in | post | 0.417 | 49.58 |
+| set_immunity | ss_27C_1.08V_xdut_alarm_p_xdut_vdd_in | post | 15.51 | 34.49 |
+| set_immunity | ss_27C_1.08V_xdut_a_1180_482__n_xdut_vss | post | 0 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xmsw_d_n_xdut_vss | post | 0.06 | 49.94 |
+| set_immunity | ss_27C_1.08V_xdut_a_15096_482__n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_9132_482__n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_23048_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xmsw_g_n_xdut_vss | post | 0.051 | 49.95 |
 | iq | tt_27C_1.20V | pre | 11.05 | 3.95 |
 | iq | ss_-40C_1.08V | pre | 10.55 | 4.454 |
 | iq | ff_125C_1.32V | pre | 12.05 | 2.948 |
@@ -211,6 +265,7 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | iq | ss_-40C_1.08V | post | 10.53 | 4.474 |
 | iq | ff_125C_1.32V | post | 12.02 | 2.98 |
 | area | layout bbox 162.650x85.330um | post | 0.01388 | 0.001121 |
+| yield_ci | ss_mm 1.08V 40 runs | pre | 100 | 7.5 |
 | startup_time | tt_27C_1.08V_fast | pre | 0.118 | 0.882 |
 | startup_time | tt_27C_1.08V_slow | pre | 0 | 1 |
 | startup_time | tt_27C_1.20V_fast | pre | 0.113 | 0.887 |
@@ -221,10 +276,30 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | startup_time | ss_-40C_1.08V_slow | pre | 0 | 1 |
 | startup_time | ff_125C_1.32V_fast | pre | 0.077 | 0.923 |
 | startup_time | ff_125C_1.32V_slow | pre | 0 | 1 |
+| startup_time | tt_27C_1.08V_fast | post | 0.128 | 0.872 |
+| startup_time | tt_27C_1.08V_slow | post | 0 | 1 |
+| startup_time | tt_27C_1.20V_fast | post | 0.128 | 0.872 |
+| startup_time | tt_27C_1.20V_slow | post | 0 | 1 |
+| startup_time | tt_27C_1.32V_fast | post | 0.128 | 0.872 |
+| startup_time | tt_27C_1.32V_slow | post | 0 | 1 |
+| startup_time | ss_-40C_1.08V_fast | post | 0.203 | 0.797 |
+| startup_time | ss_-40C_1.08V_slow | post | 0 | 1 |
+| startup_time | ff_125C_1.32V_fast | post | 0.088 | 0.912 |
+| startup_time | ff_125C_1.32V_slow | post | 0 | 1 |
 
 ## Low-voltage yield
 
 **Yield: 100.0 % (500 of 500), 95 % interval 99.2 .. 100.0 % (Wilson).** (500 runs, docs/yield.md).
+
+## After layout: the trip threshold
+
+The extracted trip sits 2-3 mA below the schematic's (inside the window). Measured cause (docs/postlayout-trip.md, analysis/pass_vsd.tcl): the replica finger sees more VSD than the mean pass finger:
+
+| condition | VIN-VOUT at the pins (mV) | finger VSD mean (mV) | min | max | replica VSD (mV) | replica / mean |
+|---|---|---|---|---|---|---|
+| tt_27C_1.20V | 73.97 | 58.41 | 56.96 | 63.13 | 66.30 | 1.135 |
+| ss_-40C_1.08V | 102.94 | 87.36 | 85.86 | 92.23 | 98.79 | 1.131 |
+| ff_125C_1.32V | 64.68 | 49.12 | 47.71 | 53.76 | 55.74 | 1.135 |
 
 ## Plots and pictures
 
