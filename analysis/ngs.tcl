@@ -69,6 +69,8 @@ proc ngs::run_all {jobs} {
             set dir [file join $build run $name]
             file mkdir $dir
             file copy -force $spinit [file join $dir .spiceinit]
+            # one thread per ngspice (see bench::spiceinit in bench/lib.tcl)
+            set fh [open [file join $dir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
             set fh [open [file join $dir deck.sp] w]; puts $fh $deck; close $fh
             set cwd [pwd]; cd $dir
             set p [open "|ngspice -b deck.sp 2>@1" r]

@@ -14,11 +14,22 @@ proc bench::modellib {} {
     return $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 }
 
-# A run folder with the kit's spinit as .spiceinit (needed for nf > 1).
+# A run folder with the kit's spinit as .spiceinit (needed for nf > 1),
+# plus num_threads=1: the benches run one ngspice per core, and ngspice's
+# OpenMP device loop then oversubscribes the cores and spins at its barriers.
+# Measured: four SET decks on 2 cores, 109 s with the default, 10.9 s with
+# one thread, identical figures.
 proc bench::rundir {name} {
     set d [bdir bench $name]
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $d .spiceinit]
+    bench::spiceinit $d
     return $d
+}
+proc bench::spiceinit {dir} {
+    set fh [open $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit]; set t [read $fh]; close $fh
+    set fh [open [file join $dir .spiceinit] w]
+    puts -nonewline $fh $t
+    puts $fh "\n* one thread per ngspice: the flows run one ngspice per core\nset num_threads=1"
+    close $fh
 }
 
 # Run ngspice -b on deck text in dir; returns the log text. A deck that fails

@@ -235,7 +235,7 @@ proc run_setsweep {form} {
     set T0 [clock milliseconds]
     set dir [bench::rundir setsweep]
     foreach f [glob -nocomplain -directory $dir *] { file delete $f }
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $dir .spiceinit]
+    bench::spiceinit $dir
     set rs [ss::rlist $form]
     puts "  switch R: [llength $rs] log points [lindex $rs 0] .. [lindex $rs end] ohm; form $form"
     # stage 1: sweeps and double exponentials in parallel
