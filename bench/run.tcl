@@ -10,19 +10,8 @@ lassign $argv which form
 if {$form eq ""} { set form short }
 check_env {ngspice}
 set pex [expr {[info exists env(PEX)] && $env(PEX) ne "" && $env(PEX) ne "0"}]
-proc uses_netlist_switch {f} {
-    set fh [open $f]; set t [read $fh]; close $fh
-    return [expr {[string match *curmon_lib* $t] || [string match *IRC_NETLIST* $t]}]
-}
 if {$which eq "all"} {
-    set names {}
-    foreach f [lsort [glob -directory [file join $root bench] *.tcl]] {
-        set n [file rootname [file tail $f]]
-        set fh [open $f]; set t [read $fh]; close $fh
-        if {![regexp "\nproc run_$n " $t]} continue
-        if {$pex && ![uses_netlist_switch $f]} continue
-        lappend names $n
-    }
+    set names [bench_names $pex]
 } else {
     set names [list $which]
 }

@@ -1307,12 +1307,12 @@ rect 10146 4786 10266 4814
 rect 11164 2746 11236 15770
 rect 12418 4638 12538 15870
 rect 13536 5446 13608 15870
-rect 17272 11726 17952 11826
+rect 17272 11941 17952 12041
 rect 13512 5418 13632 5446
 rect 13512 5354 13540 5418
 rect 13604 5354 13632 5418
 rect 13512 5326 13632 5354
-rect 17272 5118 17392 11726
+rect 17272 5118 17392 11941
 rect 17272 5054 17300 5118
 rect 17364 5054 17392 5118
 rect 17272 5026 17392 5054

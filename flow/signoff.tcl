@@ -96,7 +96,45 @@ proc pex {cell dir} {
     while {[gets $fh line] >= 0} { if {[regexp {^[RC]} $line]} { incr n } }
     close $fh
     puts "PEX $cell: $out ($n parasitic elements)"
+    set work [file dirname $out]
+    set shorts [pex_label_shorts [file join $work $cell.res.ext] [file join $work prelabel $cell.ext]]
+    if {[llength $shorts]} {
+        puts "PEX $cell: FAIL, resistor-network nodes of one net under different names (ext2spice writes them as one node, shorting the metal between them):"
+        foreach s $shorts { puts "    $s" }
+        return 1
+    }
     return 0
+}
+
+# Every extresist node of a net must carry the net's one name (NET, NET.nK,
+# NET.tK): a node named by another label of the same net is written by
+# ext2spice under the net's name, which shorts the metal between the two.
+# resext: the R+C .res.ext; preext: the plain extraction of the flat cell
+# (its equiv lines tell which names are one net). Returns the offending nets.
+proc pex_label_shorts {resext preext} {
+    set canon [dict create]
+    set fh [open $preext]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^equiv "([^"]+)" "([^"]+)"} $line -> a b]} {
+            set ca [expr {[dict exists $canon $a] ? [dict get $canon $a] : $a}]
+            dict set canon $a $ca; dict set canon $b $ca
+        }
+    }
+    close $fh
+    set names [dict create]
+    set fh [open $resext]
+    while {[gets $fh line] >= 0} {
+        if {![regexp {^rnode "([^"]+)"} $line -> r]} continue
+        set b [regsub {\.[nt][0-9]+$} $r ""]
+        set c [expr {[dict exists $canon $b] ? [dict get $canon $b] : $b}]
+        dict set names $c $b 1
+    }
+    close $fh
+    set bad {}
+    dict for {c bs} $names {
+        if {[dict size $bs] > 1} { lappend bad "$c: [lsort [dict keys $bs]]" }
+    }
+    return $bad
 }
 
 # Sign off many cells: one Magic session does DRC and extraction of all of

@@ -46,3 +46,52 @@ proc run_magic {script envpairs log} {
     }
     return 0
 }
+
+# Run shell commands in parallel, at most PAR at a time. jobs: list of
+# {name command log}. Returns a dict name -> {exit_code seconds summary},
+# summary being the log's "SUMMARY:" line (the spec checker's), if any.
+# onDone, if given, is called with name, exit code, seconds and summary as
+# each job ends.
+proc run_parallel {jobs par {onDone ""}} {
+    set queue $jobs
+    set running [dict create]
+    set done [dict create]
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $par} {
+            lassign [lindex $queue 0] name cmd log
+            set queue [lrange $queue 1 end]
+            file delete -force $log.rc
+            exec sh -c "$cmd > $log 2>&1; echo \$? > $log.rc" &
+            dict set running $name [list $log [clock milliseconds]]
+        }
+        after 200
+        dict for {name v} $running {
+            lassign $v log t0
+            if {![file exists $log.rc] || [file size $log.rc] == 0} continue
+            set fh [open $log.rc]; set rc [string trim [read $fh]]; close $fh
+            file delete $log.rc
+            set fh [open $log]; set txt [read $fh]; close $fh
+            set summary ""
+            regexp -line {^SUMMARY:.*$} $txt summary
+            set sec [expr {([clock milliseconds] - $t0) / 1000.0}]
+            dict set done $name [list $rc $sec $summary]
+            dict unset running $name
+            if {$onDone ne ""} { {*}$onDone $name $rc $sec $summary }
+        }
+    }
+    return $done
+}
+
+# The benches: files bench/NAME.tcl that define run_NAME (lib, plot and
+# yield helpers do not). post: only those that take the netlist switch.
+proc bench_names {{post 0}} {
+    set names {}
+    foreach f [lsort [glob -directory [file join $::root bench] *.tcl]] {
+        set n [file rootname [file tail $f]]
+        set fh [open $f]; set t [read $fh]; close $fh
+        if {![regexp "\nproc run_$n " $t]} continue
+        if {$post && !([string match *curmon_lib* $t] || [string match *IRC_NETLIST* $t])} continue
+        lappend names $n
+    }
+    return $names
+}

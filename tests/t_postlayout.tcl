@@ -8,6 +8,11 @@ source [file join $::root flow tools.tcl]
 check_env {magic ngspice}
 set rc [catch {exec tclsh [file join $::root flow signoff.tcl] pex curmon [file join $::root cells] 2>@1} out]
 check pex_curmon_extracted [expr {!$rc}] $out
+# The pex step fails when resistor-network nodes of one net carry different
+# label names (ext2spice shorts them): planted by skipping the label pruning.
+set fb [bdir test pex_labels]
+set rc [catch {exec env BUILD=$fb IRC_PEX_KEEP_LABELS=1 tclsh [file join $::root flow signoff.tcl] pex curmon [file join $::root cells] 2>@1} out]
+check pex_label_short_caught [expr {$rc && [string match "*VDD_OUT: *XPA.D*" $out]}] [string range $out 0 400]
 # The SET bench strikes one drain per (net, polarity, bulk): on the R+C
 # netlist the subnodes of a net must group back to the schematic's strikes
 # (plus the VSS drains, which are real nodes behind the rail's metal there),
@@ -25,19 +30,13 @@ check post_set_strikes_group_by_net [expr {$np >= $ns && $np <= $ns + [llength $
 set nu [llength [lindex [setb::strikes $mos 0] 0]]
 check post_set_strikes_check_catches_ungrouped [expr {!($nu >= $ns && $nu <= $ns + [llength $r_sch])}] \
     "ungrouped: $nu strikes"
-set pids {}
+set jobs {}
 foreach b {drop iq delay trip} {
-    set log [file join [bdir test] post_$b.log]
-    file delete -force $log.rc
-    lappend pids [exec sh -c "PEX=1 tclsh [file join $::root bench run.tcl] $b short > $log 2>&1; echo \$? > $log.rc" &]
+    lappend jobs [list $b "env PEX=1 tclsh [file join $::root bench run.tcl] $b short" [file join [bdir test] post_$b.log]]
 }
-foreach b {drop iq delay trip} {
-    set log [file join [bdir test] post_$b.log]
-    while {![file exists $log.rc] || [file size $log.rc] == 0} { after 500 }
-    set fh [open $log.rc]; set r [string trim [read $fh]]; close $fh
-    set fh [open $log]; set txt [read $fh]; close $fh
-    set summary ""; regexp -line {^SUMMARY:.*$} $txt summary
-    check post_${b}_meets_spec [expr {$r eq "0"}] "exit $r; $summary (see $log)"
-    puts "post-layout $b: $summary"
+proc one {b rc sec summary} {
+    check post_${b}_meets_spec [expr {$rc eq "0"}] "exit $rc; $summary (see build/test/post_$b.log)"
+    puts [format "post-layout %-6s %6.1f s  %s" $b $sec $summary]
 }
+run_parallel $jobs 4 one
 tdone

@@ -26,9 +26,10 @@
 # drain bus and leave on a metal2 track in the source gap to the right edge
 # (pin R). The dummies (gate tied to S, off) keep the replica's neighbours
 # identical to every other finger. Node A (the pass drain as the comparator
-# must see it) is sensed on a drain strap inside the array, at the centre
-# row, and leaves on metal4 to the left edge as a second D port, separate
-# from the D pin bus.
+# must see it) is sensed on the centre row's drain bus next to the replica
+# (through the via2 of the nearest drain strap, where no strap current flows
+# in the sense path) and leaves on metal4 to the left edge as a second D
+# port, separate from the D pin bus.
 #
 # Straps for 40 mA: every row bus is metal1 + metal2 (via1 along it); metal3
 # straps run vertically over the whole array, alternating S and D, with
@@ -339,17 +340,23 @@ proc irc::passarray_geom {p} {
     set th [pitch pa_track_h]
     set rtrack [list [expr {[lindex $rcols 0] - $th/2.0}] $ty1 $xr $ty2]
     lappend rects [concat metal2 $rtrack]
-    # sense A: via3 on the drain strap nearest the centre, metal4 to the left edge
+    # sense A (Kelvin): at the centre row's own drain bus, on the via2 stack
+    # of the drain strap nearest the drain column beside the replica (the
+    # left dummy's outer drain, column j), then metal4 to the left edge. The
+    # bus there is at the potential of the neighbouring pass fingers' drains;
+    # the strap above it carries the array's current to the pin and must not
+    # be in the sense path.
+    set xk [expr {[r cont_diffend] + $j * $pp + $c / 2.0}]
     set best ""
     foreach s $straps {
         lassign $s sn sa sb
         if {$sn ne "D"} { continue }
-        set d [expr {abs(($sa + $sb) / 2.0 - $Wc / 2.0)}]
+        set d [expr {abs(($sa + $sb) / 2.0 - $xk)}]
         if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $sa $sb] }
     }
     lassign $best - sa sb
     set scx [expr {($sa + $sb) / 2.0}]
-    set ya [expr {$ycen + $wf / 2.0}]
+    set ya [expr {$cflip ? $ycen - $dhalf : $ycen + $wf + $dhalf}]
     set v3 [r via3]
     set sh [expr {[pitch pa_sense_h] / 2.0}]
     lappend rects [list via3 [expr {$scx - $v3/2.0}] [expr {$ya - $v3/2.0}] [expr {$scx + $v3/2.0}] [expr {$ya + $v3/2.0}]]
