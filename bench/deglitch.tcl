@@ -1,6 +1,7 @@
 # make bench B=deglitch [FULL=1]: the longest 1 mA -> 40 mA -> 1 mA load
 # pulse that leaves ALARM below VDD/2 (deglitch, ns), found by bisection
-# inside ngspice (10 steps over 20..300 ns, 0.3 ns resolution; each run ends 250 ns after
+# inside ngspice (10 steps over 20..300 ns, 0.3 ns resolution; 7 in the
+# post-layout short form; each run ends 250 ns after
 # the pulse, longer than the slowest alarm delay) per PVT point;
 # the shortest pulse that does raise the alarm is logged beside it.
 # Width = flat top + one 1 ns edge (50 % to 50 %). Same load source and
@@ -12,9 +13,13 @@ namespace eval dglb {
     variable lo0 20e-9
     variable hi0 300e-9
     variable nbis 10
+    # post-layout short form: 7 steps (2.2 ns resolution; the figure is the
+    # longest pulse seen not to alarm, so the coarser step only lowers it):
+    # one transient on the R+C netlist takes about 2 min
+    variable nbis_post 7
 }
-proc dglb::deck {corner tvs dut} {
-    variable t0; variable lo0; variable hi0; variable nbis
+proc dglb::deck {corner tvs dut nbis} {
+    variable t0; variable lo0; variable hi0
     set load "Iload vout 0 PULSE(1m 40m $t0 1n 1n 50n 100u)"
     set d [cmb::head $corner $dut 1.2 $load "curmon deglitch"]
     append d ".control\n"
@@ -39,7 +44,8 @@ proc run_deglitch {form} {
     set dut [cmb::dut $dir]
     set g [cmb::by_corner [cmb::pvt $form]]
     set decks [dict create]
-    dict for {c tvs} $g { dict set decks dgl_$c [dglb::deck $c $tvs $dut] }
+    set nbis [expr {$form eq "short" && [cmb::tag] eq "post" ? $dglb::nbis_post : $dglb::nbis}]
+    dict for {c tvs} $g { dict set decks dgl_$c [dglb::deck $c $tvs $dut $nbis] }
     set logs [bench::ngspice_par $dir $decks]
     dict for {c tvs} $g {
         set res [cmb::results [dict get $logs dgl_$c]]

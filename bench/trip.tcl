@@ -4,7 +4,10 @@
 # alarm delay moves the figure by < 0.05 mA) from VDD_OUT; the figure is the
 # load current at which ALARM crosses VDD/2 (trip_threshold, mA).
 # short: tt 27 C 1.2 V plus the extreme combinations (cmb::short_pvt);
-# full: tt/ss/ff/sf/fs x -40/27/125 C x 1.08/1.2/1.32 V. One ngspice process
+# full: tt/ss/ff/sf/fs x -40/27/125 C x 1.08/1.2/1.32 V. Step cap 100 ns
+# (the load is a straight line, exact at any step; the solver refines at
+# the alarm edge): on the R+C netlist 2.5 min a deck against 8 at 20 ns,
+# trip 19.028 against 19.046 mA (tt). One ngspice process
 # per corner, all in parallel; IRC_NETLIST selects the netlist.
 source [file join [file dirname [file normalize [info script]]] curmon_lib.tcl]
 
@@ -24,7 +27,7 @@ proc tripb::load {} {
 proc tripb::meas {T v} {
     variable i0; variable i1; variable t0; variable tr
     set h [expr {$v/2.0}]
-    set s "option temp=$T\nalter vin dc=$v\ntran 20n [expr {$t0+$tr}]\n"
+    set s "option temp=$T\nalter vin dc=$v\ntran 100n [expr {$t0+$tr}]\n"
     append s "meas tran ttrip when v(alarm)=$h rise=1\n"
     append s "let itrip = ($i0 + (ttrip - $t0)*[expr {($i1-$i0)/$tr}])*1000\n"
     append s "echo \"R trip $T $v \$&itrip\"\n"

@@ -43,12 +43,12 @@ proc ycm::dc_deck {seeds section pex} {
 # The per-run trip uses a shorter ramp than the trip bench (12 -> 28 mA in
 # 16 us, 1 mA/us; the ~0.12 us alarm delay reads ~0.12 mA high): a run's
 # trip is held against the 15..25 mA window, and the bench's 65 us ramp
-# would make 500 runs take half an hour.
+# would make 500 runs take half an hour. Step cap 100 ns as in the trip bench.
 proc ycm::trip_deck {seeds section pex} {
     set i0 12e-3; set i1 28e-3; set t0 1e-6; set tr 16e-6
     set d [head $section $pex "Iload vout 0 PWL(0 $i0 $t0 $i0 [expr {$t0+$tr}] $i1)" "yield: curmon trip"]
     set h [expr {$yield::vdd / 2.0}]
-    set b "  tran 20n [expr {$t0 + $tr}]\n  meas tran ttrip when v(alarm)=$h rise=1\n"
+    set b "  tran 100n [expr {$t0 + $tr}]\n  meas tran ttrip when v(alarm)=$h rise=1\n"
     append b "  let itrip = ($i0 + (ttrip - $t0)*[expr {($i1-$i0)/$tr}])*1000\n"
     append b "  echo \"Y \$s trip_threshold \$&itrip\"\n"
     return "$d[yield::loop $seeds $b]"
