@@ -8,9 +8,12 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 CELLDIR  ?= $(ROOT)/cells
 B        ?= all
 
-.PHONY: all cells signoff test drc lvs pex kdrc analysis bench yield faults ringcheck check-env clean
+.PHONY: all cells signoff report test drc lvs pex kdrc analysis bench yield faults ringcheck check-env clean
 
-all: cells signoff
+# make: regenerate the cells, sign them off (DRC, LVS), then the rest of the
+# sign-off (ring checks, R+C extraction, every bench before and after layout,
+# CI yield) ending in the summary of every spec row; writes docs/curmon.md.
+all: cells signoff report
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "ERROR: PDK_ROOT is not set"; exit 2; }
@@ -27,6 +30,9 @@ cells: check-env
 signoff: check-env
 	@tclsh flow/signoff.tcl all $(CELLDIR)
 
+report: check-env
+	@tclsh flow/report.tcl $(CELLDIR)
+
 drc: check-env
 	@tclsh flow/signoff.tcl drc $(CELL) $(CELLDIR)
 lvs: check-env
@@ -34,7 +40,10 @@ lvs: check-env
 pex: check-env
 	@tclsh flow/signoff.tcl pex $(CELL) $(CELLDIR)
 
-kdrc: check-env
+kreport: check-env
+	@tclsh flow/report.tcl $(CELLDIR)
+
+drc: check-env
 	@tclsh flow/kdrc.tcl $(CELL) $(CELLDIR)
 
 ringcheck: check-env

@@ -20,6 +20,9 @@ proc bench::modellib {} {
 # Measured: four SET decks on 2 cores, 109 s with the default, 10.9 s with
 # one thread, identical figures.
 proc bench::rundir {name} {
+    # the post-layout form (IRC_NETLIST set) runs in a folder of its own, so
+    # it can run beside the schematic form
+    if {[info exists ::env(IRC_NETLIST)] && $::env(IRC_NETLIST) ne ""} { append name _post }
     set d [bdir bench $name]
     bench::spiceinit $d
     return $d

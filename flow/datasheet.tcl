@@ -69,6 +69,7 @@ append d "Brief's limit beside ours (ours differs only where docs/hand-analysis.
 append d "Margin: distance to our limit at the worst condition (positive = inside).\n\n"
 append d "| row | brief | ours | unit | pre-layout worst (condition) | margin | post-layout worst (condition) | margin | verdict |\n"
 append d "|---|---|---|---|---|---|---|---|---|\n"
+set summary {}
 foreach id $order {
     set s [dict get $spec $id]
     set cells {}
@@ -91,6 +92,8 @@ foreach id $order {
         set verdict [expr {[lindex $cells 0] eq "not measured" ? "PASS (post only)" : "PASS (pre-layout only)"}]
     }
     append d "| $id | [dict get $s brief] | [dict get $s ours] | [dict get $s unit] | [join $cells { | }] | $verdict |\n"
+    lappend summary [list $id [dict get $s brief] [dict get $s ours] [dict get $s unit] \
+        [lindex $cells 0] [lindex $cells 2] $verdict]
 }
 
 append d "\n## Every measured figure\n\n| row | condition | stage | measured | margin |\n|---|---|---|---|---|\n"
@@ -153,3 +156,18 @@ if {[dict exists $figs set_immunity]} {
 }
 set fh [open $out w]; puts -nonewline $fh $d; close $fh
 puts "wrote $out"
+# the sign-off summary on stdout: every row, worst figure before and after
+# layout; exit 1 if a row fails or was measured at neither stage
+set bad 0
+puts [format "%-17s %-11s %-11s %-6s %-44s %-44s %s" row brief ours unit "pre-layout worst" "post-layout worst" verdict]
+foreach r $summary {
+    lassign $r id b o u pre post v
+    puts [format "%-17s %-11s %-11s %-6s %-44s %-44s %s" $id $b $o $u \
+        [string range [regsub {, \d+ conditions\)} $pre ")"] 0 43] [string range [regsub {, \d+ conditions\)} $post ")"] 0 43] $v]
+    # one stage only is complete for area (a layout figure) and yield_ci
+    # (the CI yield runs on the schematic; `make yield PEX=1` is separate)
+    set one_stage [expr {($id eq "area" && $v eq "PASS (post only)") || ($id eq "yield_ci" && $v eq "PASS (pre-layout only)")}]
+    if {$v ne "PASS" && !$one_stage} { set bad 1 }
+}
+puts "specification: [llength $summary] rows, [expr {$bad ? "FAILURES" : "all pass"}]"
+exit $bad

@@ -1,0 +1,60 @@
+# The rest of `make` after the cells are regenerated and signed off: ring
+# checks, R+C extraction of curmon, the short form of every bench on the
+# schematic and (where the bench takes the netlist switch) on the extracted
+# layout, the CI yield, then the sign-off summary (every spec row, worst
+# figure before and after layout) and docs/curmon.md regenerated from this
+# run's results. Exit 1 if anything fails.
+#   tclsh flow/report.tcl ?CELLDIR?
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench lib.tcl]
+check_env
+set dir [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : [file join $root cells]}]
+set bad 0
+set t00 [clock seconds]
+proc stage {name t0} { puts [format "-- %-28s %6d s" $name [expr {[clock seconds] - $t0}]] }
+
+# ring checks: every cell whose hierarchy holds a ring
+set t0 [clock seconds]
+foreach cell {mir4_ring curmon} {
+    set rc [catch {exec tclsh [file join $root flow ringcheck.tcl] $cell $dir 2>@1} out]
+    puts [lindex [split [string trim $out] \n] end]
+    if {$rc} { set bad 1 }
+}
+stage ringcheck $t0
+
+# R+C extraction of curmon (the post-layout benches read it)
+set t0 [clock seconds]
+if {[catch {exec tclsh [file join $root flow signoff.tcl] pex curmon $dir 2>@1} out]} {
+    puts $out; fail 1 "R+C extraction of curmon failed"
+}
+puts $out
+stage pex $t0
+
+# every bench: results of earlier runs are removed so none can stand in
+set t0 [clock seconds]
+foreach f [glob -nocomplain -directory [bdir results] *.res] { file delete $f }
+set jobs {}
+foreach n [bench_names 1] {
+    lappend jobs [list post:$n "env PEX=1 tclsh [file join $root bench run.tcl] $n short" [file join [bdir report] post_$n.log]]
+}
+foreach n [bench_names] {
+    lappend jobs [list pre:$n "env PEX= tclsh [file join $root bench run.tcl] $n short" [file join [bdir report] pre_$n.log]]
+}
+proc one {n rc sec summary} {
+    puts [format "  bench %-16s %7.1f s  exit %s  %s" $n $sec $rc $summary]
+    if {$rc ne "0"} { set ::bad 1 }
+}
+run_parallel $jobs [expr {max(2, [bench::nproc] / 3)}] one
+stage benches $t0
+
+set t0 [clock seconds]
+set rc [catch {exec tclsh [file join $root bench yield.tcl] -n 40 -ci 2>@1} out]
+puts [lindex [split [string trim $out] \n] end]
+if {$rc} { set bad 1 }
+stage "yield (40 runs)" $t0
+
+set rc [catch {exec tclsh [file join $root flow datasheet.tcl] 2>@1} out]
+puts $out
+if {$rc} { set bad 1 }
+puts "make: [expr {$bad ? "FAILURES (see above)" : "signed off"}], [expr {[clock seconds] - $t00}] s"
+exit $bad
