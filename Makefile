@@ -40,10 +40,7 @@ lvs: check-env
 pex: check-env
 	@tclsh flow/signoff.tcl pex $(CELL) $(CELLDIR)
 
-kreport: check-env
-	@tclsh flow/report.tcl $(CELLDIR)
-
-drc: check-env
+kdrc: check-env
 	@tclsh flow/kdrc.tcl $(CELL) $(CELLDIR)
 
 ringcheck: check-env

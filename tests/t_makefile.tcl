@@ -1,0 +1,27 @@
+# The Makefile: every documented target exists, runs the script it names,
+# and no target is defined twice (make only warns, then runs the last one).
+source [file join [file dirname [info script]] lib.tcl]
+set expect {
+    drc       "flow/signoff.tcl drc"
+    lvs       "flow/signoff.tcl lvs"
+    pex       "flow/signoff.tcl pex"
+    kdrc      "flow/kdrc.tcl"
+    ringcheck "flow/ringcheck.tcl"
+    report    "flow/report.tcl"
+    signoff   "flow/signoff.tcl all"
+    faults    "flow/faults.tcl"
+    analysis  "analysis/run.tcl"
+    bench     "bench/run.tcl"
+    yield     "bench/yield.tcl"
+    test      "tests/run.tcl"
+}
+dict for {t script} $expect {
+    set rc [catch {exec make -C $::root -n $t CELL=mnp 2>@1} out]
+    check make_${t}_runs_$t [expr {!$rc && [string match "*$script*" $out]}] [string range $out 0 300]
+    check make_${t}_no_override [expr {![string match "*overriding recipe*" $out]}] [string range $out 0 300]
+}
+# make (all) = cells, signoff, report, in that order
+set rc [catch {exec make -C $::root -n all 2>@1} out]
+set a [string first build_cells.tcl $out]; set b [string first "signoff.tcl all" $out]; set c [string first report.tcl $out]
+check make_all_order [expr {!$rc && $a >= 0 && $a < $b && $b < $c}] "cells@$a signoff@$b report@$c"
+tdone
