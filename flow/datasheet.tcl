@@ -123,8 +123,9 @@ if {[file exists $pt]} {
     set fh [open $pt]; set tt [read $fh]; close $fh
     if {[regexp {(?s)\n(\| condition .*?)\n\n} $tt -> tab]} {
         append d "\n## After layout: the trip threshold\n\n"
-        append d "The extracted trip sits 2-3 mA below the schematic's (inside the window). "
-        append d "Measured cause (docs/postlayout-trip.md, analysis/pass_vsd.tcl): the replica finger sees more VSD than the mean pass finger:\n\n$tab\n"
+        append d "The extracted trip sits below the schematic's. Measured cause (docs/postlayout-trip.md, analysis/pass_vsd.tcl): "
+        append d "the voltage the comparator holds the replica to (replica source to the comparator's Kelvin input) exceeds the mean pass finger's VSD by the fraction e, "
+        append d "and the trip falls by about e:\n\n$tab\n"
     }
 }
 
