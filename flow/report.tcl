@@ -34,7 +34,11 @@ stage pex $t0
 set t0 [clock seconds]
 foreach f [glob -nocomplain -directory [bdir results] *.res] { file delete $f }
 set jobs {}
-foreach n [bench_names 1] {
+# longest first (measured on 8 cores, R+C: set 48 min, startup 31, deglitch 15,
+# mc 8), so the long ones do not start last
+set post [bench_names 1]
+set first [lmap n {set startup deglitch mc} { if {$n in $post} { set n } else continue }]
+foreach n [concat $first [lmap n $post { if {$n in $first} continue; set n }]] {
     lappend jobs [list post:$n "env PEX=1 tclsh [file join $root bench run.tcl] $n short" [file join [bdir report] post_$n.log]]
 }
 foreach n [bench_names] {

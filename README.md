@@ -37,14 +37,19 @@ through `TCLLIBPATH=$PWD/tcl` (the Makefile exports it), or
 
 ## Set-up commands
 ```
-make          # regenerate the cells in cells/, sign each off (DRC, LVS), print the summary table
+make          # the whole sign-off: regenerate the cells in cells/, DRC and LVS of each,
+              # ring checks, R+C extraction of curmon, the short form of every bench on the
+              # schematic and on the extracted layout, the 40-run CI yield; prints every spec
+              # row's worst figure before and after layout and regenerates docs/curmon.md
+              # (about an hour on 8 cores: the R+C benches dominate)
+make cells signoff   # only the views and their DRC/LVS table (seconds)
 make test     # run the tests; ends with "N passed, N failed"
 ```
 Other targets, all writing into the git-ignored `build/`:
 
 | target | what it does |
 |---|---|
-| `make drc CELL=x` / `make lvs CELL=x` / `make pex CELL=x` | Magic full-style DRC; extraction + netgen LVS against both `x.sch` (xschem netlist) and `x.spice`, sizes compared, pass only on a unique match without property errors; R+C extraction of the flattened cell |
+| `make drc CELL=x` / `make lvs CELL=x` / `make pex CELL=x` | Magic full-style DRC; extraction + netgen LVS against both `x.sch` (xschem netlist) and `x.spice`, sizes compared, pass only on a unique match without property errors; R+C extraction of the flattened cell (one label kept per net: flattened subcell labels would each become a resistor-network node that ext2spice writes under the net's name, shorting the metal between them; `pex` fails if any such node remains) |
 | `make ringcheck CELL=x` | the Tcl ring check: each tap ring closed, contacted on every side, tied to its pin, enclosing every device of the cell it guards |
 | `make analysis` | milestone-1 hand analysis on the kit's models; writes `docs/hand-analysis.md` |
 | `make bench B=name [FULL=1] [PEX=1]` | one ngspice bench (short form by default, full form with FULL=1); its figures go to `build/results/name.res` and are held against `spec/curmon.spec`; PEX=1 runs the curmon benches on the R+C extracted layout (`name_post.res`); `B=all` runs every bench |

@@ -23,15 +23,15 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | row | brief | ours | unit | pre-layout worst (condition) | margin | post-layout worst (condition) | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
 | supply_range | 1.08..1.32 | 1.08..1.32 | V | 1.08 (all_runs_1.08V, 3 conditions) | 0 | 1.08 (all_runs_1.08V, 3 conditions) | 0 | PASS |
-| ratio_err_typ | 2 | 2 | % | 0.098 (tt 27C 1.2V pre, 1 conditions) | 1.902 | 0.098 (tt 27C 1.2V post, 1 conditions) | 1.902 | PASS |
-| ratio_err_mc | 5 | 5 | % | 2.449 (ss_mm 27C 1.08V 40 runs pre, 2 conditions) | 2.551 | 3.169 (ss_mm 27C 1.08V 40 runs post, 2 conditions) | 1.831 | PASS |
+| ratio_err_typ | 2 | 2 | % | 0.098 (tt 27C 1.2V pre, 1 conditions) | 1.902 | 0.095 (tt 27C 1.2V post, 1 conditions) | 1.905 | PASS |
+| ratio_err_mc | 5 | 5 | % | 2.449 (ss_mm 27C 1.08V 40 runs pre, 2 conditions) | 2.551 | 3.166 (ss_mm 27C 1.08V 40 runs post, 2 conditions) | 1.834 | PASS |
 | compliance_shift | 3 | 3 | % | 2.607 (ff -40C 1.08V pre, 5 conditions) | 0.393 | 2.607 (ff -40C 1.08V post, 5 conditions) | 0.393 | PASS |
-| pass_drop | 60 | 60 | mV | 47.95 (sf_-40C_1.08V, 4 conditions) | 12.05 | 57.06 (sf_-40C_1.08V, 4 conditions) | 2.944 | PASS |
-| trip_threshold | 15..25 | 15..25 | mA | 21.38 (ss_mm_27C_1.08V_run5, 15 conditions) | 3.617 | 16.21 (ff_125C_1.32V, 3 conditions) | 1.213 | PASS |
-| trip_delay | 200 | 200 | ns | 121.1 (fs_125C_1.32V, 5 conditions) | 78.89 | 150.3 (ff_125C_1.32V, 3 conditions) | 49.71 | PASS |
-| deglitch | 5 | 27 | ns | 65.84 (tt_27C_1.20V, 5 conditions) | 38.84 | 70.49 (tt_27C_1.20V, 3 conditions) | 43.49 | PASS |
-| set_immunity | 50 | 50 | %VDD | 19.43 (ss_27C_1.08V_alarm_p_vin, 74 conditions) | 30.57 | 15.51 (ss_27C_1.08V_xdut_alarm_p_xdut_vdd_in, 78 conditions) | 34.49 | PASS |
-| iq | 15 | 15 | uA | 12.53 (fs_125C_1.32V, 5 conditions) | 2.474 | 12.02 (ff_125C_1.32V, 3 conditions) | 2.98 | PASS |
+| pass_drop | 60 | 60 | mV | 47.95 (sf_-40C_1.08V, 4 conditions) | 12.05 | 58.82 (sf_-40C_1.08V, 4 conditions) | 1.181 | PASS |
+| trip_threshold | 15..25 | 15..25 | mA | 21.38 (ss_mm_27C_1.08V_run5, 15 conditions) | 3.617 | 17.96 (ff_125C_1.32V, 13 conditions) | 2.956 | PASS |
+| trip_delay | 200 | 200 | ns | 121.1 (fs_125C_1.32V, 5 conditions) | 78.89 | 158.8 (ff_125C_1.32V, 3 conditions) | 41.16 | PASS |
+| deglitch | 5 | 27 | ns | 65.84 (tt_27C_1.20V, 5 conditions) | 38.84 | 77.88 (tt_27C_1.20V, 3 conditions) | 50.88 | PASS |
+| set_immunity | 50 | 50 | %VDD | 19.43 (ss_27C_1.08V_alarm_p_vin, 74 conditions) | 30.57 | 15.61 (ss_27C_1.08V_xdut_alarm_p_xdut_vdd_in, 78 conditions) | 34.39 | PASS |
+| iq | 15 | 15 | uA | 12.53 (fs_125C_1.32V, 5 conditions) | 2.474 | 12.02 (ff_125C_1.32V, 3 conditions) | 2.981 | PASS |
 | area | 0.015 | 0.015 | mm2 | not measured | - | 0.01388 (layout bbox 162.650x85.330um, 1 conditions) | 0.001121 | PASS (post only) |
 | yield_ci | - | 92.5 | % | 100 (ss_mm 1.08V 40 runs, 1 conditions) | 7.5 | not measured | - | PASS (pre-layout only) |
 | startup_time | - | 1 | us | 0.193 (ss_-40C_1.08V_fast, 10 conditions) | 0.807 | 0.203 (ss_-40C_1.08V_fast, 10 conditions) | 0.797 | PASS |
@@ -47,11 +47,11 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | supply_range | all_runs_1.20V | post | 1.2 | 0.12 |
 | supply_range | all_runs_1.32V | post | 1.32 | 0 |
 | ratio_err_typ | tt 27C 1.2V pre | pre | 0.098 | 1.902 |
-| ratio_err_typ | tt 27C 1.2V post | post | 0.098 | 1.902 |
+| ratio_err_typ | tt 27C 1.2V post | post | 0.095 | 1.905 |
 | ratio_err_mc | tt_mm 27C 1.2V 40 runs pre | pre | 2.394 | 2.606 |
 | ratio_err_mc | ss_mm 27C 1.08V 40 runs pre | pre | 2.449 | 2.551 |
-| ratio_err_mc | tt_mm 27C 1.2V 40 runs post | post | 2.875 | 2.125 |
-| ratio_err_mc | ss_mm 27C 1.08V 40 runs post | post | 3.169 | 1.831 |
+| ratio_err_mc | tt_mm 27C 1.2V 40 runs post | post | 2.872 | 2.128 |
+| ratio_err_mc | ss_mm 27C 1.08V 40 runs post | post | 3.166 | 1.834 |
 | compliance_shift | tt 27C 1.08V pre | pre | 2.203 | 0.797 |
 | compliance_shift | ss -40C 1.08V pre | pre | 2.549 | 0.451 |
 | compliance_shift | ss 125C 1.08V pre | pre | 2.013 | 0.987 |
@@ -61,15 +61,15 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | compliance_shift | ss -40C 1.08V post | post | 2.549 | 0.451 |
 | compliance_shift | ss 125C 1.08V post | post | 2.013 | 0.987 |
 | compliance_shift | ff -40C 1.08V post | post | 2.607 | 0.393 |
-| compliance_shift | ff 125C 1.08V post | post | 1.99 | 1.01 |
+| compliance_shift | ff 125C 1.08V post | post | 1.991 | 1.009 |
 | pass_drop | tt_27C_1.08V | pre | 38.37 | 21.63 |
 | pass_drop | ss_125C_1.08V | pre | 47.45 | 12.55 |
 | pass_drop | sf_-40C_1.08V | pre | 47.95 | 12.05 |
 | pass_drop | ff_-40C_1.08V | pre | 30.54 | 29.46 |
-| pass_drop | tt_27C_1.08V | post | 47.24 | 12.76 |
-| pass_drop | ss_125C_1.08V | post | 56.35 | 3.653 |
-| pass_drop | sf_-40C_1.08V | post | 57.06 | 2.944 |
-| pass_drop | ff_-40C_1.08V | post | 39.37 | 20.63 |
+| pass_drop | tt_27C_1.08V | post | 48.91 | 11.09 |
+| pass_drop | ss_125C_1.08V | post | 58.02 | 1.982 |
+| pass_drop | sf_-40C_1.08V | post | 58.82 | 1.181 |
+| pass_drop | ff_-40C_1.08V | post | 41.01 | 18.99 |
 | trip_threshold | ss_mm_27C_1.08V_run1 | pre | 20.56 | 4.443 |
 | trip_threshold | ss_mm_27C_1.08V_run2 | pre | 20.44 | 4.556 |
 | trip_threshold | ss_mm_27C_1.08V_run3 | pre | 20.19 | 4.806 |
@@ -80,30 +80,40 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | trip_threshold | ss_mm_27C_1.08V_run8 | pre | 20.15 | 4.854 |
 | trip_threshold | ss_mm_27C_1.08V_run9 | pre | 20.84 | 4.155 |
 | trip_threshold | ss_mm_27C_1.08V_run10 | pre | 20.78 | 4.218 |
-| trip_threshold | tt_27C_1.20V | pre | 20.63 | 4.371 |
-| trip_threshold | ss_-40C_1.08V | pre | 20.9 | 4.098 |
-| trip_threshold | ff_125C_1.32V | pre | 19.69 | 4.693 |
-| trip_threshold | sf_-40C_1.08V | pre | 20.95 | 4.052 |
-| trip_threshold | fs_125C_1.32V | pre | 19.38 | 4.375 |
-| trip_threshold | tt_27C_1.20V | post | 17.48 | 2.478 |
-| trip_threshold | ss_-40C_1.08V | post | 18.76 | 3.764 |
-| trip_threshold | ff_125C_1.32V | post | 16.21 | 1.213 |
+| trip_threshold | ss_mm_27C_1.08V_run1 | post | 19.48 | 4.475 |
+| trip_threshold | ss_mm_27C_1.08V_run2 | post | 20.31 | 4.692 |
+| trip_threshold | ss_mm_27C_1.08V_run3 | post | 19.59 | 4.589 |
+| trip_threshold | ss_mm_27C_1.08V_run4 | post | 19.7 | 4.696 |
+| trip_threshold | ss_mm_27C_1.08V_run5 | post | 18.6 | 3.604 |
+| trip_threshold | ss_mm_27C_1.08V_run6 | post | 19.93 | 4.926 |
+| trip_threshold | ss_mm_27C_1.08V_run7 | post | 19.88 | 4.875 |
+| trip_threshold | ss_mm_27C_1.08V_run8 | post | 20.37 | 4.634 |
+| trip_threshold | ss_mm_27C_1.08V_run9 | post | 19.92 | 4.918 |
+| trip_threshold | ss_mm_27C_1.08V_run10 | post | 19.22 | 4.224 |
+| trip_threshold | tt_27C_1.20V | pre | 20.6 | 4.396 |
+| trip_threshold | ss_-40C_1.08V | pre | 20.89 | 4.108 |
+| trip_threshold | ff_125C_1.32V | pre | 19.68 | 4.681 |
+| trip_threshold | sf_-40C_1.08V | pre | 20.95 | 4.046 |
+| trip_threshold | fs_125C_1.32V | pre | 19.37 | 4.375 |
+| trip_threshold | tt_27C_1.20V | post | 19.03 | 4.028 |
+| trip_threshold | ss_-40C_1.08V | post | 19.84 | 4.843 |
+| trip_threshold | ff_125C_1.32V | post | 17.96 | 2.956 |
 | trip_delay | tt_27C_1.20V | pre | 98.54 | 101.5 |
 | trip_delay | ss_-40C_1.08V | pre | 106.7 | 93.27 |
 | trip_delay | ff_125C_1.32V | pre | 113.1 | 86.86 |
 | trip_delay | sf_-40C_1.08V | pre | 109.8 | 90.23 |
 | trip_delay | fs_125C_1.32V | pre | 121.1 | 78.89 |
-| trip_delay | tt_27C_1.20V | post | 133.5 | 66.53 |
-| trip_delay | ss_-40C_1.08V | post | 146.9 | 53.05 |
-| trip_delay | ff_125C_1.32V | post | 150.3 | 49.71 |
+| trip_delay | tt_27C_1.20V | post | 139.7 | 60.32 |
+| trip_delay | ss_-40C_1.08V | post | 150.4 | 49.61 |
+| trip_delay | ff_125C_1.32V | post | 158.8 | 41.16 |
 | deglitch | tt_27C_1.20V | pre | 65.84 | 38.84 |
 | deglitch | ss_-40C_1.08V | pre | 74.87 | 47.87 |
 | deglitch | ff_125C_1.32V | pre | 71.31 | 44.31 |
 | deglitch | sf_-40C_1.08V | pre | 78.15 | 51.15 |
 | deglitch | fs_125C_1.32V | pre | 77.88 | 50.88 |
-| deglitch | tt_27C_1.20V | post | 70.49 | 43.49 |
-| deglitch | ss_-40C_1.08V | post | 82.8 | 55.8 |
-| deglitch | ff_125C_1.32V | post | 78.15 | 51.15 |
+| deglitch | tt_27C_1.20V | post | 77.88 | 50.88 |
+| deglitch | ss_-40C_1.08V | post | 84.44 | 57.44 |
+| deglitch | ff_125C_1.32V | post | 88.81 | 61.81 |
 | set_immunity | tt_27C_1.08V_vout_p_vin | pre | 0 | 50 |
 | set_immunity | tt_27C_1.08V_xdut_rep_p_vin | pre | 0 | 50 |
 | set_immunity | tt_27C_1.08V_xdut_xbd1_mid_n_0 | pre | 0 | 50 |
@@ -178,92 +188,92 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 | set_immunity | ss_27C_1.08V_xdut_x_p_vin | pre | 0.2 | 49.8 |
 | set_immunity | ss_27C_1.08V_alarm_n_0 | pre | 0 | 50 |
 | set_immunity | ss_27C_1.08V_alarm_p_vin | pre | 19.43 | 30.57 |
-| set_immunity | tt_27C_1.08V_xdut_xmna_g_n_xdut_vss | post | 0.003 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_vdd_in_p_xdut_vdd_in | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_vdd_out_p_xdut_vdd_in | post | 0.001 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_xcb_s_p_xdut_vdd_in | post | 0.007 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_xmna_g_n_xdut_vss | post | 0.02 | 49.98 |
+| set_immunity | tt_27C_1.08V_xdut_vdd_in_p_xdut_vdd_in | post | 0.001 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_vdd_out_p_xdut_vdd_in | post | 0.006 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_xcb_s_p_xdut_vdd_in | post | 0.022 | 49.98 |
 | set_immunity | tt_27C_1.08V_xdut_alarm_n_xdut_vss | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_xcb_s_n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_5156_482__n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_xmna_d_n_xdut_vss | post | 0.181 | 49.82 |
-| set_immunity | tt_27C_1.08V_xdut_xca_d_n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xcb_s_n_xdut_vss | post | 0.07 | 49.93 |
+| set_immunity | tt_27C_1.08V_xdut_a_5156_482__n_xdut_vss | post | 0.157 | 49.84 |
+| set_immunity | tt_27C_1.08V_xdut_xmna_d_n_xdut_vss | post | 0.31 | 49.69 |
+| set_immunity | tt_27C_1.08V_xdut_xca_d_n_xdut_vss | post | 0.062 | 49.94 |
 | set_immunity | tt_27C_1.08V_xdut_vdd_out_p_xdut_vdd_out | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_xca_d_p_xdut_vdd_out | post | 0.005 | 49.99 |
-| set_immunity | tt_27C_1.08V_xdut_a_11120_482__n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_xmna_g_p_xdut_xcb_s | post | 0.05 | 49.95 |
-| set_immunity | tt_27C_1.08V_xdut_xmna_d_p_xdut_vdd_in | post | 0.343 | 49.66 |
-| set_immunity | tt_27C_1.08V_xdut_a_17084_482__n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_25036_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_vss_n_xdut_vss | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_xmsw_d_p_xdut_vdd_in | post | 0.427 | 49.57 |
-| set_immunity | tt_27C_1.08V_xdut_xmsw_s_n_xdut_vss | post | 0.002 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xca_d_p_xdut_vdd_out | post | 0.007 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_a_11120_482__n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xmna_g_p_xdut_xcb_s | post | 0.064 | 49.94 |
+| set_immunity | tt_27C_1.08V_xdut_xmna_d_p_xdut_vdd_in | post | 0.459 | 49.54 |
+| set_immunity | tt_27C_1.08V_xdut_a_17084_482__n_xdut_vss | post | 0.008 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_a_25036_482__n_xdut_vss | post | 0.008 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_vss_n_xdut_vss | post | 0.09 | 49.91 |
+| set_immunity | tt_27C_1.08V_xdut_xmsw_d_p_xdut_vdd_in | post | 0.44 | 49.56 |
+| set_immunity | tt_27C_1.08V_xdut_xmsw_s_n_xdut_vss | post | 0.011 | 49.99 |
 | set_immunity | tt_27C_1.08V_xdut_a_10332_6460__p_xdut_vdd_out | post | 0.042 | 49.96 |
-| set_immunity | tt_27C_1.08V_xdut_iref_n_xdut_vss | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_21060_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_7144_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_12292_6460__p_xdut_vdd_out | post | 0.004 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_14252_6460__p_xdut_xcb_s | post | 0.005 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_iref_n_xdut_vss | post | 0.018 | 49.98 |
+| set_immunity | tt_27C_1.08V_xdut_a_21060_482__n_xdut_vss | post | 0.007 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_a_7144_482__n_xdut_vss | post | 0.009 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_a_12292_6460__p_xdut_vdd_out | post | 0.006 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_a_14252_6460__p_xdut_xcb_s | post | 0.006 | 49.99 |
 | set_immunity | tt_27C_1.08V_xdut_a_16212_6460__p_xdut_xcb_s | post | 0 | 50 |
 | set_immunity | tt_27C_1.08V_xdut_xcb_s_p_xdut_xcb_s | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_3168_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_19072_482__n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_13108_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_27024_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_xmsw_g_p_xdut_vdd_in | post | 0.391 | 49.61 |
-| set_immunity | tt_27C_1.08V_xdut_alarm_p_xdut_vdd_in | post | 15.24 | 34.76 |
-| set_immunity | tt_27C_1.08V_xdut_a_1180_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_xmsw_d_n_xdut_vss | post | 0.068 | 49.93 |
-| set_immunity | tt_27C_1.08V_xdut_a_15096_482__n_xdut_vss | post | 0.004 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_9132_482__n_xdut_vss | post | 0.002 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_a_23048_482__n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | tt_27C_1.08V_xdut_xmsw_g_n_xdut_vss | post | 0.051 | 49.95 |
-| set_immunity | ss_27C_1.08V_xdut_xmna_g_n_xdut_vss | post | 0.003 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_vdd_in_p_xdut_vdd_in | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_vdd_out_p_xdut_vdd_in | post | 0.001 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_xcb_s_p_xdut_vdd_in | post | 0.007 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_a_3168_482__n_xdut_vss | post | 0.002 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_19072_482__n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_13108_482__n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_a_27024_482__n_xdut_vss | post | 0.009 | 49.99 |
+| set_immunity | tt_27C_1.08V_xdut_xmsw_g_p_xdut_vdd_in | post | 0.58 | 49.42 |
+| set_immunity | tt_27C_1.08V_xdut_alarm_p_xdut_vdd_in | post | 15.35 | 34.65 |
+| set_immunity | tt_27C_1.08V_xdut_a_1180_482__n_xdut_vss | post | 0.04 | 49.96 |
+| set_immunity | tt_27C_1.08V_xdut_xmsw_d_n_xdut_vss | post | 0.569 | 49.43 |
+| set_immunity | tt_27C_1.08V_xdut_a_15096_482__n_xdut_vss | post | 0.055 | 49.95 |
+| set_immunity | tt_27C_1.08V_xdut_a_9132_482__n_xdut_vss | post | 0.015 | 49.98 |
+| set_immunity | tt_27C_1.08V_xdut_a_23048_482__n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | tt_27C_1.08V_xdut_xmsw_g_n_xdut_vss | post | 0.276 | 49.72 |
+| set_immunity | ss_27C_1.08V_xdut_xmna_g_n_xdut_vss | post | 0.021 | 49.98 |
+| set_immunity | ss_27C_1.08V_xdut_vdd_in_p_xdut_vdd_in | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_vdd_out_p_xdut_vdd_in | post | 0.007 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_xcb_s_p_xdut_vdd_in | post | 0.023 | 49.98 |
 | set_immunity | ss_27C_1.08V_xdut_alarm_n_xdut_vss | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_xcb_s_n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_5156_482__n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_xmna_d_n_xdut_vss | post | 0.187 | 49.81 |
-| set_immunity | ss_27C_1.08V_xdut_xca_d_n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xcb_s_n_xdut_vss | post | 0.069 | 49.93 |
+| set_immunity | ss_27C_1.08V_xdut_a_5156_482__n_xdut_vss | post | 0.155 | 49.84 |
+| set_immunity | ss_27C_1.08V_xdut_xmna_d_n_xdut_vss | post | 0.307 | 49.69 |
+| set_immunity | ss_27C_1.08V_xdut_xca_d_n_xdut_vss | post | 0.062 | 49.94 |
 | set_immunity | ss_27C_1.08V_xdut_vdd_out_p_xdut_vdd_out | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_xca_d_p_xdut_vdd_out | post | 0.005 | 49.99 |
-| set_immunity | ss_27C_1.08V_xdut_a_11120_482__n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_xmna_g_p_xdut_xcb_s | post | 0.049 | 49.95 |
-| set_immunity | ss_27C_1.08V_xdut_xmna_d_p_xdut_vdd_in | post | 0.358 | 49.64 |
-| set_immunity | ss_27C_1.08V_xdut_a_17084_482__n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_25036_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_vss_n_xdut_vss | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_xmsw_d_p_xdut_vdd_in | post | 0.437 | 49.56 |
-| set_immunity | ss_27C_1.08V_xdut_xmsw_s_n_xdut_vss | post | 0.002 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xca_d_p_xdut_vdd_out | post | 0.007 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_a_11120_482__n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xmna_g_p_xdut_xcb_s | post | 0.063 | 49.94 |
+| set_immunity | ss_27C_1.08V_xdut_xmna_d_p_xdut_vdd_in | post | 0.47 | 49.53 |
+| set_immunity | ss_27C_1.08V_xdut_a_17084_482__n_xdut_vss | post | 0.008 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_a_25036_482__n_xdut_vss | post | 0.007 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_vss_n_xdut_vss | post | 0.09 | 49.91 |
+| set_immunity | ss_27C_1.08V_xdut_xmsw_d_p_xdut_vdd_in | post | 0.448 | 49.55 |
+| set_immunity | ss_27C_1.08V_xdut_xmsw_s_n_xdut_vss | post | 0.01 | 49.99 |
 | set_immunity | ss_27C_1.08V_xdut_a_10332_6460__p_xdut_vdd_out | post | 0.047 | 49.95 |
-| set_immunity | ss_27C_1.08V_xdut_iref_n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_21060_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_7144_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_12292_6460__p_xdut_vdd_out | post | 0.004 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_14252_6460__p_xdut_xcb_s | post | 0.005 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_iref_n_xdut_vss | post | 0.018 | 49.98 |
+| set_immunity | ss_27C_1.08V_xdut_a_21060_482__n_xdut_vss | post | 0.007 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_a_7144_482__n_xdut_vss | post | 0.009 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_a_12292_6460__p_xdut_vdd_out | post | 0.006 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_a_14252_6460__p_xdut_xcb_s | post | 0.006 | 49.99 |
 | set_immunity | ss_27C_1.08V_xdut_a_16212_6460__p_xdut_xcb_s | post | 0 | 50 |
 | set_immunity | ss_27C_1.08V_xdut_xcb_s_p_xdut_xcb_s | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_3168_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_19072_482__n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_13108_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_27024_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_xmsw_g_p_xdut_vdd_in | post | 0.417 | 49.58 |
-| set_immunity | ss_27C_1.08V_xdut_alarm_p_xdut_vdd_in | post | 15.51 | 34.49 |
-| set_immunity | ss_27C_1.08V_xdut_a_1180_482__n_xdut_vss | post | 0 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_xmsw_d_n_xdut_vss | post | 0.06 | 49.94 |
-| set_immunity | ss_27C_1.08V_xdut_a_15096_482__n_xdut_vss | post | 0.003 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_9132_482__n_xdut_vss | post | 0.003 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_a_23048_482__n_xdut_vss | post | 0.001 | 50 |
-| set_immunity | ss_27C_1.08V_xdut_xmsw_g_n_xdut_vss | post | 0.051 | 49.95 |
+| set_immunity | ss_27C_1.08V_xdut_a_3168_482__n_xdut_vss | post | 0.001 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_19072_482__n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_13108_482__n_xdut_vss | post | 0.003 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_a_27024_482__n_xdut_vss | post | 0.009 | 49.99 |
+| set_immunity | ss_27C_1.08V_xdut_xmsw_g_p_xdut_vdd_in | post | 0.586 | 49.41 |
+| set_immunity | ss_27C_1.08V_xdut_alarm_p_xdut_vdd_in | post | 15.61 | 34.39 |
+| set_immunity | ss_27C_1.08V_xdut_a_1180_482__n_xdut_vss | post | 0.039 | 49.96 |
+| set_immunity | ss_27C_1.08V_xdut_xmsw_d_n_xdut_vss | post | 0.572 | 49.43 |
+| set_immunity | ss_27C_1.08V_xdut_a_15096_482__n_xdut_vss | post | 0.055 | 49.95 |
+| set_immunity | ss_27C_1.08V_xdut_a_9132_482__n_xdut_vss | post | 0.015 | 49.98 |
+| set_immunity | ss_27C_1.08V_xdut_a_23048_482__n_xdut_vss | post | 0.002 | 50 |
+| set_immunity | ss_27C_1.08V_xdut_xmsw_g_n_xdut_vss | post | 0.278 | 49.72 |
 | iq | tt_27C_1.20V | pre | 11.05 | 3.95 |
 | iq | ss_-40C_1.08V | pre | 10.55 | 4.454 |
 | iq | ff_125C_1.32V | pre | 12.05 | 2.948 |
 | iq | sf_-40C_1.08V | pre | 10.51 | 4.49 |
 | iq | fs_125C_1.32V | pre | 12.53 | 2.474 |
-| iq | tt_27C_1.20V | post | 11.02 | 3.979 |
-| iq | ss_-40C_1.08V | post | 10.53 | 4.474 |
-| iq | ff_125C_1.32V | post | 12.02 | 2.98 |
+| iq | tt_27C_1.20V | post | 11.02 | 3.98 |
+| iq | ss_-40C_1.08V | post | 10.52 | 4.476 |
+| iq | ff_125C_1.32V | post | 12.02 | 2.981 |
 | area | layout bbox 162.650x85.330um | post | 0.01388 | 0.001121 |
 | yield_ci | ss_mm 1.08V 40 runs | pre | 100 | 7.5 |
 | startup_time | tt_27C_1.08V_fast | pre | 0.118 | 0.882 |
@@ -293,13 +303,13 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 
 ## After layout: the trip threshold
 
-The extracted trip sits 2-3 mA below the schematic's (inside the window). Measured cause (docs/postlayout-trip.md, analysis/pass_vsd.tcl): the replica finger sees more VSD than the mean pass finger:
+The extracted trip sits below the schematic's. Measured cause (docs/postlayout-trip.md, analysis/pass_vsd.tcl): the voltage the comparator holds the replica to (replica source to the comparator's Kelvin input) exceeds the mean pass finger's VSD by the fraction e, and the trip falls by about e:
 
-| condition | VIN-VOUT at the pins (mV) | finger VSD mean (mV) | min | max | replica VSD (mV) | replica / mean |
+| condition | VIN-VOUT at the pins (mV) | finger VSD mean (mV) | min | max | sensed: replica source to comparator input (mV) | e = sensed / mean - 1 |
 |---|---|---|---|---|---|---|
-| tt_27C_1.20V | 73.97 | 58.41 | 56.96 | 63.13 | 66.30 | 1.135 |
-| ss_-40C_1.08V | 102.94 | 87.36 | 85.86 | 92.23 | 98.79 | 1.131 |
-| ff_125C_1.32V | 64.68 | 49.12 | 47.71 | 53.76 | 55.74 | 1.135 |
+| tt_27C_1.20V | 77.02 | 58.64 | 57.89 | 62.67 | 61.60 | +0.050 |
+| ss_-40C_1.08V | 106.38 | 88.00 | 87.21 | 92.16 | 91.01 | +0.034 |
+| ff_125C_1.32V | 67.65 | 49.27 | 48.55 | 53.24 | 52.19 | +0.059 |
 
 ## Plots and pictures
 
