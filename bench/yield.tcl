@@ -312,8 +312,11 @@ append rep "\nRows not evaluated per run: supply_range (a condition), ratio_err_
 puts $rep
 set out [file join [bdir results] yield[expr {$pex ? "_pex" : ""}][expr {$process ? "_process" : ""}]_$N.md]
 set fh [open $out w]; puts -nonewline $fh $rep; close $fh
-if {$N >= 500} {
-    set fh [open [file join $::root docs yield[expr {$process ? "-process" : ""}].md] w]; puts -nonewline $fh $rep; close $fh
+# docs/ holds the 500-run reports, and any run on the extracted netlists
+# (about 2.5 min per sample per core there, so fewer runs)
+if {$N >= 500 || $pex} {
+    set doc yield[expr {$pex ? "-pex" : ""}][expr {$process ? "-process" : ""}].md
+    set fh [open [file join $::root docs $doc] w]; puts -nonewline $fh $rep; close $fh
 }
 # the figure the checker holds (CI form)
 bench::result yield_ci "$section [format %.2f $yield::vdd]V $N runs[expr {$pex ? " pex" : ""}]" [format %.2f $y]

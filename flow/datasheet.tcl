@@ -118,6 +118,13 @@ if {[file exists $yp]} {
         append d "\nWith process variation too (section mc, about typical, plus mismatch): $yl ($yn runs, docs/yield-process.md).\n"
     }
 }
+set yx [file join $root docs yield-pex.md]
+if {[file exists $yx]} {
+    set fh [open $yx]; set yt [read $fh]; close $fh
+    if {[regexp {\*\*Yield:[^*]*\*\*} $yt yl] && [regexp {(\d+) samples} $yt -> yn]} {
+        append d "\nOn the R+C extracted netlists (ss_mm, 1.08 V): $yl ($yn runs, docs/yield-pex.md).\n"
+    }
+}
 set pt [file join $root docs postlayout-trip.md]
 if {[file exists $pt]} {
     set fh [open $pt]; set tt [read $fh]; close $fh

@@ -303,6 +303,8 @@ Brief's limit beside ours (ours differs only where docs/hand-analysis.md gives t
 
 With process variation too (section mc, about typical, plus mismatch): **Yield: 100.0 % (500 of 500), 95 % interval 99.2 .. 100.0 % (Wilson).** (500 runs, docs/yield-process.md).
 
+On the R+C extracted netlists (ss_mm, 1.08 V): **Yield: 100.0 % (12 of 12), 95 % interval 75.8 .. 100.0 % (Wilson).** (12 runs, docs/yield-pex.md).
+
 ## After layout: the trip threshold
 
 The extracted trip sits below the schematic's. Measured cause (docs/postlayout-trip.md, analysis/pass_vsd.tcl): the voltage the comparator holds the replica to (replica source to the comparator's Kelvin input) exceeds the mean pass finger's VSD by the fraction e, and the trip falls by about e:
