@@ -8,7 +8,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 CELLDIR  ?= $(ROOT)/cells
 B        ?= all
 
-.PHONY: all cells signoff report test drc lvs pex kdrc analysis bench yield faults ringcheck check-env clean
+.PHONY: all cells signoff report pictures test drc lvs pex kdrc analysis bench yield faults ringcheck check-env clean
 
 # make: regenerate the cells, sign them off (DRC, LVS), then the rest of the
 # sign-off (ring checks, R+C extraction, every bench before and after layout,
@@ -32,6 +32,9 @@ signoff: check-env
 
 report: check-env
 	@tclsh flow/report.tcl $(CELLDIR)
+
+pictures: check-env
+	@tclsh flow/pictures.tcl $(CELLDIR)
 
 drc: check-env
 	@tclsh flow/signoff.tcl drc $(CELL) $(CELLDIR)

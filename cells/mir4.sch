@@ -24,21 +24,21 @@ C {lab_pin.sym} 1260 -20 0 1 {name=l13 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1100 -20 0 0 {name=l14 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1260 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 20 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {mnp.sym} 1540 0 0 0 {name=XB4}
-C {lab_pin.sym} 1620 -20 0 1 {name=l17 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1460 -20 0 0 {name=l18 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1620 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 20 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {mnp.sym} 1900 0 0 0 {name=XD1}
-C {lab_pin.sym} 1980 -20 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 -20 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 0 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 20 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {mnp.sym} 2260 0 0 0 {name=XD2}
-C {lab_pin.sym} 2340 -20 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 -20 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2340 0 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2340 20 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {mnp.sym} 100 240 0 0 {name=XB4}
+C {lab_pin.sym} 180 220 0 1 {name=l17 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 20 220 0 0 {name=l18 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 180 240 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 260 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {mnp.sym} 460 240 0 0 {name=XD1}
+C {lab_pin.sym} 540 220 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 220 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 240 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 260 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {mnp.sym} 820 240 0 0 {name=XD2}
+C {lab_pin.sym} 900 220 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 220 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 240 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 260 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {ipin.sym} -200 200 0 0 {name=p29 lab=IN}
 C {opin.sym} -200 240 0 0 {name=p30 lab=OUT}
 C {iopin.sym} -200 280 0 0 {name=p31 lab=VSS}

@@ -8,6 +8,7 @@ set expect {
     kdrc      "flow/kdrc.tcl"
     ringcheck "flow/ringcheck.tcl"
     report    "flow/report.tcl"
+    pictures  "flow/pictures.tcl"
     signoff   "flow/signoff.tcl all"
     faults    "flow/faults.tcl"
     analysis  "analysis/run.tcl"

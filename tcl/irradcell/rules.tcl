@@ -148,6 +148,9 @@ namespace eval irc {
     dict set pitch pa_dpc_y    0.235
     dict set pitch pa_track_h  0.32
     dict set pitch pa_sense_h  0.50
+    # xschem views (xschem units): a schematic row's width and row pitch
+    dict set pitch sch_row_w   1400
+    dict set pitch sch_row_h   240
     dict set rule via2     0.28
     dict set rule via2_ext 0.10
     dict set rule via3     0.32

@@ -162,17 +162,21 @@ proc irc::sch_text {ckt} {
     set out "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
     set lab 0
     set x 0
+    # rows at most sch_row_w wide, sch_row_h apart, so a large circuit reads
+    # as a page rather than one line
+    set y0 0
     foreach d [dict get $ckt devices] {
+        if {$x > [pitch sch_row_w]} { set x 0; incr y0 [pitch sch_row_h] }
         switch [dict get $d kind] {
             mos {
                 set dev [dict get $d dev]
                 set props [format "name=%s L=%s W=%s nf=%s mult=%s model=%s spiceprefix=X" \
                     [dict get $d inst] [um [dict get $d L]] [um [dict get $d W]] \
                     [dict get $d nf] [dict get $d m] $dev]
-                append out "C {sky130_fd_pr/[devinfo $dev sym]} $x 0 0 0 {$props}\n"
+                append out "C {sky130_fd_pr/[devinfo $dev sym]} $x $y0 0 0 {$props}\n"
                 foreach {pin xy} [kit_pinpos [devinfo $dev type]] {
                     lassign $xy px py
-                    append out "C {lab_pin.sym} [expr {$x + $px}] $py 0 [expr {$px < 0 ? 0 : 1}] {name=l[incr lab] sig_type=std_logic lab=[dict get $d $pin]}\n"
+                    append out "C {lab_pin.sym} [expr {$x + $px}] [expr {$y0 + $py}] 0 [expr {$px < 0 ? 0 : 1}] {name=l[incr lab] sig_type=std_logic lab=[dict get $d $pin]}\n"
                 }
                 incr x 160
             }
@@ -185,10 +189,10 @@ proc irc::sch_text {ckt} {
                 if {[dict exists $d pindirs]} { set cpp [dict get $d pindirs] }
                 lassign [sym_pinpos $cpp] pos
                 set x [expr {$x + 100}]
-                append out "C {$cell.sym} $x 0 0 0 {name=[dict get $d inst]}\n"
+                append out "C {$cell.sym} $x $y0 0 0 {name=[dict get $d inst]}\n"
                 foreach p $cpins net [dict get $d nets] {
                     lassign [dict get $pos $p] px py side
-                    append out "C {lab_pin.sym} [expr {$x + $px}] $py 0 [expr {$side eq {L} ? 0 : 1}] {name=l[incr lab] sig_type=std_logic lab=$net}\n"
+                    append out "C {lab_pin.sym} [expr {$x + $px}] [expr {$y0 + $py}] 0 [expr {$side eq {L} ? 0 : 1}] {name=l[incr lab] sig_type=std_logic lab=$net}\n"
                 }
                 incr x 260
             }

@@ -54,6 +54,7 @@ Other targets, all writing into the git-ignored `build/`:
 | `make analysis` | milestone-1 hand analysis on the kit's models; writes `docs/hand-analysis.md` |
 | `make bench B=name [FULL=1] [PEX=1]` | one ngspice bench (short form by default, full form with FULL=1); its figures go to `build/results/name.res` and are held against `spec/curmon.spec`; PEX=1 runs the curmon benches on the R+C extracted layout (`name_post.res`); `B=all` runs every bench |
 | `make yield [N=500] [RUN=k] [PEX=1] [PROCESS=1]` | low-voltage yield: Monte Carlo at 1.08 V, ss_mm, every core; `RUN=k` re-runs sample k alone |
+| `make pictures` | the datasheet's pictures of curmon: layout (Magic GDS, KLayout render) and schematic (xschem SVG, `rsvg-convert` from Debian's librsvg2-bin) |
 | `make faults` | plants each fault in a copy under build/ and shows which check caught it |
 
 The SET methods of the reference papers: `irc::set_switch XM2 -r 10k -t 1n` and

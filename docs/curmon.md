@@ -321,6 +321,10 @@ The extracted trip sits below the schematic's. Measured cause (docs/postlayout-t
 
 *Layout (Magic, rendered by KLayout).*
 
+![Schematic](curmon-schematic.png)
+
+*Schematic.*
+
 ![Trip threshold over temperature](curmon-trip-temp.png)
 
 *Trip threshold over temperature.*
