@@ -9,21 +9,13 @@
 # the VDD_IN pin). So before the R+C extraction keep one label per net: the
 # top cell's port where the net has one, else the name Magic gives the net.
 # Labels are found equivalent by a plain extraction of the flat cell.
+source [file join [file dirname [info script]] extnames.tcl]
 proc one_label_per_net {cell work} {
     set pre [file join $work prelabel]
     file mkdir $pre
     extract path $pre
     extract all
-    set fh [open [file join $pre $cell.ext]]; set txt [read $fh]; close $fh
-    set canon [dict create]
-    foreach line [split $txt \n] {
-        if {[regexp {^node "([^"]+)"} $line -> n]} { dict set canon $n $n }
-        if {[regexp {^equiv "([^"]+)" "([^"]+)"} $line -> a b]} {
-            set ca [expr {[dict exists $canon $a] ? [dict get $canon $a] : $a}]
-            dict set canon $b $ca
-            dict set canon $a $ca
-        }
-    }
+    set canon [ext_canon_names [file join $pre $cell.ext]]
     set mag [file join $pre $cell.mag]
     save $mag
     set fh [open $mag]; set lines [split [read $fh] \n]; close $fh

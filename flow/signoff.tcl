@@ -10,6 +10,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow tools.tcl]
+source [file join $root flow extnames.tcl]
 
 proc drc {cell dir} {
     set out [bdir drc]/$cell.drc.txt
@@ -112,15 +113,7 @@ proc pex {cell dir} {
 # resext: the R+C .res.ext; preext: the plain extraction of the flat cell
 # (its equiv lines tell which names are one net). Returns the offending nets.
 proc pex_label_shorts {resext preext} {
-    set canon [dict create]
-    set fh [open $preext]
-    while {[gets $fh line] >= 0} {
-        if {[regexp {^equiv "([^"]+)" "([^"]+)"} $line -> a b]} {
-            set ca [expr {[dict exists $canon $a] ? [dict get $canon $a] : $a}]
-            dict set canon $a $ca; dict set canon $b $ca
-        }
-    }
-    close $fh
+    set canon [ext_canon_names $preext]
     set names [dict create]
     set fh [open $resext]
     while {[gets $fh line] >= 0} {
