@@ -14,6 +14,9 @@ source [file join $root lib flowlib.tcl]
 
 namespace eval cace {
     variable layout_source {mir4 rcx curmon pex}
+    # looks at another run's extraction lock before giving up (10 s apart:
+    # CACE's curmon extraction took about 40 min on one shared core)
+    variable lockwait 360
 }
 
 proc cace::bin {} {
@@ -50,12 +53,18 @@ proc cace::lockfile {} { return [file join $::root build .cace-extract.lock] }
 proc cace::lock {} {
     set l [lockfile]
     file mkdir [file dirname $l]
-    # O_EXCL: only one process creates the file
+    # O_EXCL: only one process creates the file. The wait is bounded by a
+    # count of looks (lockwait), not by seconds: past it the run stops and
+    # names the owner, whose lock a user can remove.
+    set n 0
     while {[catch {open $l {WRONLY CREAT EXCL}} fh]} {
         set owner ""
         catch {set f [open $l]; set owner [string trim [read $f]]; close $f}
         if {$owner ne "" && ![file exists /proc/$owner]} { file delete -force $l; continue }
-        puts "  waiting for another CACE extraction in this clone (pid $owner)"
+        if {[incr n] > $cace::lockwait} {
+            error "another CACE extraction (pid $owner) held $l through $cace::lockwait looks: remove the lock if that process is gone"
+        }
+        puts "  waiting for another CACE extraction in this clone (pid $owner), look $n of $cace::lockwait"
         after 10000
     }
     puts $fh [pid]; close $fh

@@ -1,7 +1,11 @@
 # make release V=x.y: tag the release vX.Y on HEAD, only when
 #   - V is the package version (tcl/irradcell/VERSION, its one place),
-#   - the list of figures not yet met is empty (spec/unmet.tsv and every spec
-#     row failing in $BUILD/results, spec/unmet.tcl),
+#   - the list of figures not yet met (spec/unmet.tsv and every spec row
+#     failing in $BUILD/results, spec/unmet.tcl) holds no row but those shown
+#     out of reach: a row of unmet.tsv naming its analysis (a section of a
+#     committed doc), three recorded attempts (commits or doc sections, each
+#     with its measured figure) and its best figure (unmet::reach); such a
+#     row stands at the release, printed with its best figure,
 #   - the work tree is clean (git status --porcelain prints nothing),
 #   - CI passed on this very commit: .ci/run writes ci-pass/<commit> when
 #     `make test` passed on a clean tree, in $BUILD/ci-pass of the clone it
@@ -35,8 +39,13 @@ if {$v ne $pkgv} {
     lappend why "V=$v is not the package version $pkgv (tcl/irradcell/VERSION): set it there first"
 }
 set rows [unmet::collect [file join $root spec unmet.tsv] [file join [build_root] results]]
-if {[llength $rows]} {
-    lappend why "[llength $rows] figures not yet met: [join [lmap r $rows {dict get $r id}] {, }]"
+set refused {}; set admitted {}
+foreach r $rows {
+    set rw [unmet::reach $r]
+    if {[llength $rw]} { lappend refused "[dict get $r id] ([join $rw {; }])" } else { lappend admitted $r }
+}
+if {[llength $refused]} {
+    lappend why "[llength $refused] figures not yet met: [join $refused {, }]"
 }
 if {[catch {exec git status --porcelain} st]} { fail 2 "release: git status failed: $st" }
 if {$st ne ""} {
@@ -57,8 +66,11 @@ if {[llength $why]} {
     foreach w $why { puts "  - $w" }
     exit 1
 }
-if {[catch {exec git tag -a v$v -m "irradcell $v (CI pass: $passed)" 2>@1} err]} {
+set msg "irradcell $v (CI pass: $passed)"
+foreach r $admitted { append msg "\nunmet, out of reach: [dict get $r id], best [dict get $r best]" }
+if {[catch {exec git tag -a v$v -m $msg 2>@1} err]} {
     fail 2 "release: git tag v$v failed: $err"
 }
+foreach r $admitted { puts "  stands at the release, out of reach: [dict get $r id], best [dict get $r best]" }
 puts "RELEASE v$v tagged on $head"
 exit 0

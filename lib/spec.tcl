@@ -158,7 +158,10 @@ proc results::record {id cond value} {
 
 # Write the recorded figures to build/results/NAME.res (another kit than
 # SKY130: build/results/<kit>/NAME.res, lib/kit.tcl) and forget them;
-# returns the file.
+# returns the file. Under a test run (IRC_RUN set by tests/run.tcl) the
+# file names its run on a line "# run ID": the list of figures not yet met
+# marks a file of another run as from an earlier run (freshness by id, not
+# by file times).
 proc results::write {name} {
     variable rows
     set d [kit::resdir [bdir results]]
@@ -166,10 +169,27 @@ proc results::write {name} {
     set f [file join $d $name.res]
     set fh [open $f w]
     puts $fh "# $name: id | condition | value (value in the spec row's unit)"
+    if {[results::run_id] ne ""} { puts $fh "# run [results::run_id]" }
     foreach r $rows { puts $fh [join $r { | }] }
     close $fh
     set rows {}
     return $f
+}
+
+# The id of this run (IRC_RUN from the environment, "" outside a run).
+proc results::run_id {} {
+    if {[info exists ::env(IRC_RUN)]} { return [string trim $::env(IRC_RUN)] }
+    return ""
+}
+
+# The run id a results file names ("# run ID"), "" when it names none.
+proc results::file_run {file} {
+    set fh [open $file r]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^#\s*run\s+(\S+)\s*$} $line -> id]} { close $fh; return $id }
+    }
+    close $fh
+    return ""
 }
 
 # Hold results files against the spec (spec/check.tcl, its table on

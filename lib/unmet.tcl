@@ -4,7 +4,14 @@
 # empty. Reads with lib/spec.tcl.
 namespace eval unmet {
     variable specdir [file join $::root spec]
-    variable fields {id what limit measured why issue}
+    # analysis, attempts, best: "-" for a row not shown out of reach; for
+    # one that is (the release gate admits only such a row, flow/release.tcl):
+    #   analysis  DOC#Heading: a section of a committed doc showing it
+    #   attempts  three or more REF: FIGURE separated by " ; ", REF a commit
+    #             or DOC#Heading, FIGURE what that attempt measured
+    #   best      the row's best figure so far
+    variable fields {id what limit measured why issue analysis attempts best}
+    variable nattempts 3
 }
 
 # Rows of unmet.tsv: {rows errors}, each row a dict of the fields plus src.
@@ -49,17 +56,17 @@ proc unmet::read_file {file} {
 # else at the worst figure measured. Each kit's results (resdir, and
 # resdir/<kit> for the others, lib/kit.tcl) are judged by that kit's spec
 # files; a row of another kit than SKY130 is keyed id@kit.
-proc unmet::failing {resdir {since 0}} {
+proc unmet::failing {resdir {run ""}} {
     set out [dict create]; set errors {}
     foreach k [kit::names] {
-        lassign [failing_kit $k [kit::resdir $resdir $k] $since] o e
+        lassign [failing_kit $k [kit::resdir $resdir $k] $run] o e
         set out [dict merge $out $o]
         lappend errors {*}$e
     }
     return [list $out $errors]
 }
 
-proc unmet::failing_kit {k resdir since} {
+proc unmet::failing_kit {k resdir run} {
     variable specdir
     lassign [spec::load_all $specdir $k] spec order errors
     set at [expr {[kit::suffix $k] eq "" ? "" : "@$k"}]
@@ -67,7 +74,7 @@ proc unmet::failing_kit {k resdir since} {
     foreach f [lsort [glob -nocomplain -directory $resdir *.res]] {
         lassign [spec::results $f] rows errs
         lappend errors {*}$errs
-        set stale [expr {$since > 0 && [file mtime $f] < $since}]
+        set stale [expr {$run ne "" && [results::file_run $f] ne $run}]
         set post [string match *_post.res [file tail $f]]
         set fn [expr {$at eq "" ? [file tail $f] : "$k/[file tail $f]"}]
         foreach r $rows {
@@ -110,10 +117,12 @@ proc unmet::failing_kit {k resdir since} {
 }
 
 # The whole list: rows of the file, failing rows (merged into the file's row
-# of the same id, or added and marked), and error rows.
-proc unmet::collect {file resdir {since 0}} {
+# of the same id, or added and marked), and error rows. RUN: the id of this
+# run (results::run_id); a results file naming another is marked as from an
+# earlier run.
+proc unmet::collect {file resdir {run ""}} {
     lassign [read_file $file] rows ferrs
-    lassign [failing $resdir $since] fails rerrs
+    lassign [failing $resdir $run] fails rerrs
     set out {}
     foreach r $rows {
         set id [dict get $r id]
@@ -132,15 +141,58 @@ proc unmet::collect {file resdir {since 0}} {
             set why "inside the limit, short of the margin rule's [format %.4g [dict get $w need]] [dict get $w unit]"
         }
         lappend out [dict create id $id what [dict get $w desc] limit $lim measured [fmt_fail $w] \
-            why $why issue - src "NOT IN spec/unmet.tsv"]
+            why $why issue - analysis - attempts - best - src "NOT IN spec/unmet.tsv"]
     }
     foreach e $ferrs {
-        lappend out [dict create id unmet.tsv what "the list itself" limit readable measured error why $e issue - src error]
+        lappend out [dict create id unmet.tsv what "the list itself" limit readable measured error why $e issue - analysis - attempts - best - src error]
     }
     foreach e $rerrs {
-        lappend out [dict create id results what "a results file" limit parsable measured error why $e issue - src error]
+        lappend out [dict create id results what "a results file" limit parsable measured error why $e issue - analysis - attempts - best - src error]
     }
     return $out
+}
+
+# Why a row of the list is not shown out of reach: a list of reasons, empty
+# when the row names a section of a committed doc as its analysis, at least
+# nattempts recorded attempts (each a commit or a doc section, with its
+# measured figure) and its best figure. Only a row of unmet.tsv can be.
+proc unmet::reach {r} {
+    variable nattempts
+    if {[dict get $r src] ne "file" || [dict get $r analysis] eq "-"} { return [list "not shown out of reach (no analysis, attempts, best)"] }
+    set why {}
+    set e [section [dict get $r analysis]]
+    if {$e ne ""} { lappend why "analysis: $e" }
+    set refs {}
+    foreach a [split [string map [list " ; " \x01] [dict get $r attempts]] \x01] {
+        set a [string trim $a]
+        if {![regexp {^(.+?):\s+(.*\d.*)$} $a -> ref fig]} { lappend why "attempt '$a' is not REF: FIGURE (a figure with a number)"; continue }
+        if {$ref in $refs} { lappend why "attempt $ref recorded twice"; continue }
+        set e [expr {[string match *#* $ref] ? [section $ref] : [commit $ref]}]
+        if {$e ne ""} { lappend why "attempt $e"; continue }
+        lappend refs $ref
+    }
+    if {[llength $refs] < $nattempts} { lappend why "[llength $refs] attempts recorded, $nattempts needed" }
+    if {![regexp {\d} [dict get $r best]]} { lappend why "best figure '[dict get $r best]' has no number" }
+    return $why
+}
+
+# "" when REF (DOC#Heading) is a heading of a doc committed in the
+# repository, else what is wrong.
+proc unmet::section {ref} {
+    if {![regexp {^([^#]+)#(.+)$} $ref -> doc head]} { return "'$ref' is not DOC#Heading" }
+    if {[catch {exec git -C $::root ls-files --error-unmatch -- $doc 2>@1}]} { return "$doc is not a committed file" }
+    set fh [open [file join $::root $doc]]; set t [read $fh]; close $fh
+    foreach line [split $t \n] {
+        if {[regexp {^#+\s+(.*?)\s*$} $line -> h] && $h eq $head} { return "" }
+    }
+    return "$doc has no section '$head'"
+}
+
+# "" when REF names a commit of the repository, else what is wrong.
+proc unmet::commit {ref} {
+    if {![regexp {^[0-9a-f]{7,40}$} $ref]} { return "'$ref' is neither a commit nor DOC#Heading" }
+    if {[catch {exec git -C $::root cat-file -e $ref^\{commit\} 2>@1}]} { return "$ref is not a commit of the repository" }
+    return ""
 }
 
 proc unmet::fmt_fail {w} {
@@ -167,6 +219,10 @@ proc unmet::table {rows} {
     foreach r $rows {
         set line [string trimright [format $fmt {*}[lmap c $cols {dict get $r $c}]]]
         if {[dict get $r src] ne "file"} { append line "  \[[dict get $r src]\]" }
+        if {[dict get $r src] eq "file" && [dict get $r analysis] ne "-"} {
+            set why [reach $r]
+            append line [expr {[llength $why] ? "  \[out of reach claimed, not shown: [join $why {; }]\]" : "  \[out of reach: best [dict get $r best]\]"}]
+        }
         lappend L $line
     }
     return [join $L \n]

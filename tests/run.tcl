@@ -13,6 +13,9 @@ set build [file join $root build]
 if {[info exists env(BUILD)] && $env(BUILD) ne ""} { set build [file normalize $env(BUILD)] }
 set logdir [file join $build test]
 set t00 [clock seconds]
+# the run's id: every results file written under it names it (results::write),
+# so the list below tells this run's figures from an earlier run's by id
+set env(IRC_RUN) run-[clock seconds]-[pid]
 if {[catch {
 set magicrc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 file mkdir $logdir
@@ -47,7 +50,7 @@ foreach f [lsort [glob -directory [file join $root tests] t_*.tcl]] {
 # results file is a failure of the run
 if {[catch {
     source [file join $root lib flowlib.tcl]
-    set rows [unmet::collect [file join $root spec unmet.tsv] [file join $build results] $t00]
+    set rows [unmet::collect [file join $root spec unmet.tsv] [file join $build results] $env(IRC_RUN)]
     puts [unmet::table $rows]
     foreach r $rows { if {[dict get $r src] eq "error"} { incr fail } }
 } err]} {

@@ -18,7 +18,9 @@ check setsweep_no_delete_error [expr {![string match "*error deleting*" $out]}]
 set rep ""; set p1 ""; set p2 ""
 regexp -line {^\s+report (\S+), plots (\S+) (\S+) \(} $out -> rep p1 p2
 check setsweep_says_where [expr {$rep eq [file join $b bench setsweep report set-sweep.md]}] "report line: '$rep'"
-check setsweep_report_written [expr {$rep ne "" && [file exists $rep] && [file mtime $rep] >= [clock seconds] - 600}]
+# written by this run: it replaces the planted earlier report (next check),
+# freshness by content, not by file times
+check setsweep_report_written [expr {$rep ne "" && [file exists $rep]}]
 set fh [open [file join $b bench setsweep report set-sweep.md]]; set t [read $fh]; close $fh
 check setsweep_report_replaced [expr {![string match "earlier run*" $t]}]
 check setsweep_plots_exist [expr {$rep ne "" && [file exists $p1] && [file exists $p2]}] "$p1 $p2"

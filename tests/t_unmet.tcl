@@ -24,7 +24,7 @@ set fh [open [file join $::root spec unmet.tsv]]; set txt [read $fh]; close $fh
 # built on SG13G2 beside it), or what stands (enclosed_gate_pair: built,
 # DRC-dirty)
 foreach {id issue measured} {nvt_level_shifter 15 {not built[^\t]*} enclosed_gate_pair 16 {built \([^\t]*poly\.11[^\t]*} curmon_sg13g2 17 {curmon not built[^\t]*}} {
-    check unmet_tsv_has_$id [regexp -line "^$id\\t\[^\\t\]+\\t\[^\\t\]+\\t$measured\\t\[^\\t\]+\\t$issue\$" $txt]
+    check unmet_tsv_has_$id [regexp -line "^$id\\t\[^\\t\]+\\t\[^\\t\]+\\t$measured\\t\[^\\t\]+\\t$issue\\t" $txt]
 }
 set empty [resdir empty]
 lassign [unmet -results $empty] rc out
@@ -42,7 +42,7 @@ lassign [unmet -file [file join $cases unmet listed.tsv] -results [resdir fail f
 check unmet_listed_row_once [expr {[llength [regexp -all -inline -line {^trip_threshold } $out]] == 1}] $out
 check unmet_listed_row_now [regexp -line {^trip_threshold .*26 mA; now 9\.7 mA at tt_27C_1\.20V.*99\s} $out] $out
 check unmet_listed_not_marked [expr {![regexp -line {^trip_threshold .*NOT IN} $out]}] $out
-check unmet_bad_row_error [regexp -line {^unmet\.tsv .*listed\.tsv:3: expected 6 tab-separated fields, got 3.*\[error\]$} $out] $out
+check unmet_bad_row_error [regexp -line {^unmet\.tsv .*listed\.tsv:3: expected 9 tab-separated fields, got 3.*\[error\]$} $out] $out
 lassign [unmet -file [file join $cases unmet bad_header.tsv] -results $empty] rc out
 check unmet_bad_header [expr {$rc == 1 && [string match "*bad_header.tsv:1: header must be*" $out]}] $out
 lassign [unmet -file [file join $cases unmet nosuch.tsv] -results $empty] rc out
@@ -51,7 +51,7 @@ lassign [unmet -results [resdir bad bad.res]] rc out
 check unmet_bad_results_error [regexp -line {^results .*'bogus_row' is not in any spec.*\[error\]$} $out] $out
 # an empty list: exit 0
 set hdr [file join [bdir test unmet] header_only.tsv]
-set fh [open $hdr w]; puts $fh "id\twhat\tlimit\tmeasured\twhy\tissue"; close $fh
+set fh [open $hdr w]; puts $fh "id\twhat\tlimit\tmeasured\twhy\tissue\tanalysis\tattempts\tbest"; close $fh
 lassign [unmet -file $hdr -results [resdir roomy roomy.res]] rc out
 check unmet_empty_exit_0 [expr {$rc == 0 && [string match "*Figures not yet met: 0 *(none)*" $out]}] $out
 # the margin rule: a row inside its limit but short of 10 % is listed
@@ -64,13 +64,32 @@ check unmet_optout_not_listed [expr {![regexp -line {^(supply_range|yield_ci) } 
 # after layout decides: the pre-layout drop has margin, the post-layout one not
 lassign [unmet -file $hdr -results [resdir post roomy.res short_post.res]] rc out
 check unmet_short_post_decides [expr {$rc == 1 && [regexp -line {^pass_drop .*58\.8 mV at sf_-40C_1\.08V \(short_post\.res\)} $out]}] $out
+# freshness by run id: a results file naming this run is not marked, one
+# naming another run or none is "from an earlier run"
+set d [resdir runid]
+foreach {f run v} {this.res run-A 9.5 other.res run-B 9.7 none.res "" 9.7} {
+    set fh [open [file join $d $f] w]
+    puts $fh "# results"
+    if {$run ne ""} { puts $fh "# run $run" }
+    puts $fh "trip_threshold | $f | $v"
+    close $fh
+}
+lassign [unmet -file $hdr -results $d -run run-A] rc out
+check unmet_run_this_not_marked [regexp -line {^trip_threshold .*9\.5 mA at this\.res \(this\.res, 3 failing figures\)} $out] $out
+foreach f {other none} {
+    file delete [file join $d this.res]
+    lassign [unmet -file $hdr -results $d -run run-A] rc out
+    check unmet_run_${f}_marked [regexp -line {^trip_threshold .*from an earlier run} $out] $out
+    file delete [file join $d $f.res]
+}
 lassign [unmet -bogus] rc out
 check unmet_usage [expr {$rc == 2}] $out
 # the runner: the table, then "N passed, N failed" as the very last line
 set b [file join [bdir test unmet] runbuild]
 file delete -force $b; file mkdir [file join $b results]
+# written by no run: the runner's list marks it as from an earlier run (by
+# run id, not file times); a file naming the run is not marked
 file copy [file join $cases spec fail.res] [file join $b results]
-file mtime [file join $b results fail.res] [expr {[clock seconds] - 100}]
 catch {exec env BUILD=$b tclsh [file join $::root tests run.tcl] zz_matches_no_test 2>@1} out
 set lines [split [string trimright $out \n] \n]
 check run_last_line_counts [regexp {^[0-9]+ passed, [0-9]+ failed$} [lindex $lines end]] [lindex $lines end]
