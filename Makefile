@@ -9,8 +9,16 @@ CELLDIR  ?= $(ROOT)/cells
 B        ?= all
 # The kit: PDK=ihp-sg13g2 switches cells, signoff, faults, analysis and the
 # mirror benches to IHP SG13G2 (lib/kit.tcl reads PDK; unset = sky130A).
+# lib/kit.tcl is asked here, once, before any target: it holds the list of
+# kits, so an unknown PDK stops every target by name with its message and
+# nothing is written (a per-recipe check would let a target without it, or
+# a prerequisite run in parallel, start first).
 export PDK
-SG13     := $(filter ihp-sg13g2,$(PDK))
+KIT      := $(shell PDK="$(PDK)" tclsh $(ROOT)/lib/kit.tcl 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(KIT))
+endif
+SG13     := $(filter ihp-sg13g2,$(KIT))
 KLAYOUT_FLOW := tclsh $(ROOT)/flow/klayout/signoff.tcl
 
 .PHONY: all cells signoff report pictures test drc lvs pex kdrc analysis bench yield faults ringcheck eltcheck enclosed release check-env clean pexcheck benchmark \

@@ -135,3 +135,11 @@ proc kit::simnet {text} {
     }
     return [join $out \n]
 }
+
+# Run as a script (tclsh lib/kit.tcl: the Makefile asks it before any
+# target, so the list of kits has this one home): prints the kit's name,
+# or the error naming PDK on stderr and exits 2.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {kit::name} k]} { puts stderr $k; exit 2 }
+    puts $k
+}

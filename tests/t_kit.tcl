@@ -53,8 +53,8 @@ set rc [catch {exec env PDK=ihp-sg13g2 tclsh [file join $::root bench run.tcl] t
 check kit_sg13_curmon_bench_refused [expr {$rc && [string match "*B=trip: curmon is not on ihp-sg13g2 yet*ratio, compliance*" $out]}] $out
 
 # a kit that is not one
-set env(PDK) bogus
-check_error kit_bad_pdk "PDK=bogus is not a kit of this flow (allowed: sky130A, ihp-sg13g2)" { kit::name }
-set rc [catch {exec env PDK=bogus tclsh [file join $::root bench run.tcl] ratio short 2>@1} out]
-check kit_bad_pdk_bench [expr {$rc && [string match "*PDK=bogus is not a kit*" $out]}] $out
+set env(PDK) nokit
+check_error kit_bad_pdk "PDK=nokit is not a kit of this flow (allowed: sky130A, ihp-sg13g2)" { kit::name }
+set rc [catch {exec env PDK=nokit tclsh [file join $::root bench run.tcl] ratio short 2>@1} out]
+check kit_bad_pdk_bench [expr {$rc && [string match "*PDK=nokit is not a kit*" $out]}] $out
 tdone
