@@ -247,7 +247,9 @@ the body tap, the buses and the ring are drawn) and the kit's rule table
 is refused by name there) (`lib/kit.tcl`: models, the kit's own
 `.spiceinit` copied beside each deck, device names, library sections
 `mos_tt`..`mos_fs` and `*_mismatch`, the spec file `spec/curmon_sg13g2.spec`,
-results in `build/results/ihp-sg13g2/`).
+results in `build/results/ihp-sg13g2/`). Any other `PDK` stops every `make`
+target before it runs, with `lib/kit.tcl`'s message naming it and the kits
+there are.
 
 **SG13G2 has no low-threshold device.** Its MOS devices are the thin-oxide
 `sg13_lv_nmos`/`sg13_lv_pmos` (1.2 V core) and the thick-oxide `sg13_hv_*`; the
