@@ -4,7 +4,7 @@
 #   irc::mag_read PATH              -> dict (see below), coordinates in um
 #   irc::mag_flat CELL DIR ?LAYERS? -> dict layer -> rects of the whole
 #                                      hierarchy, in CELL's coordinates (um)
-#   irc::ringcheck CELL DIR ?-pitch P?
+#   irc::ringcheck CELL DIR ?-pitch P?   (P default: rules.tcl ring_pitch)
 #        -> {ok lines}: ok 1 when every ring in CELL's hierarchy is closed,
 #           contacted along every side (gap <= P, licon and mcon), tied to a
 #           port of its net, and encloses every device of the cell it guards.
@@ -181,7 +181,9 @@ proc irc::axis_index {axis v} {
 
 # ------------------------------------------------------------- ring check
 proc irc::ringcheck {cell dir args} {
-    set o [parseargs irc::ringcheck {{-pitch 2.0 {num 0.2 100}}} $args]
+    # the default is the rule table's pitch, so a call without -pitch checks
+    # what make ringcheck checks
+    set o [parseargs irc::ringcheck [list [list -pitch [pitch ring_pitch] {num 0.2 100}]] $args]
     set pitch [dict get $o pitch]
     variable _rings {}
     mag_walk $cell $dir irc::_ring_cb

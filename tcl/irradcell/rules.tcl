@@ -201,7 +201,10 @@ proc irc::check_grid {cmd p args} {
 #                guarded cell's bbox to the ring
 #  ring_wmin:    narrowest ring (derived: licon + 2 x its tap enclosure)
 #  ring_pitch:   largest contact gap along a ring side the ring check allows
-#                (chosen)
+#                (chosen; no kit rule sets it: irc::ring draws one unbroken
+#                contact band, the gap is for rings drawn by hand). The
+#                cases tests/cases/ring/ring_pitch_* hold it at 2.00: a
+#                2.000 um gap passes, 2.005 um fails (t_ring_check)
 namespace eval irc {
     dict set rule  tap_encl      0.08
     dict set pitch mir_space     0.30
