@@ -55,4 +55,11 @@ PITCH = {
     "track_gap": 0.60,    # G line to the IN track, tap to the OUT track (> Mn_b)
     "ring_gap": 1.00,     # mirror bbox to the tap ring (> NW_c, pSD_d)
     "cont_pitch": 0.36,   # contacts along a strip (Cnt_a + Cnt_b + 0.02)
+    # largest stretch along a tap ring's side with no Cont under Metal1
+    # (flow/klayout/ringcheck.py): a design choice for the substrate tap's
+    # resistance, not a kit rule (LU.a/LU.b bound the distance to a tap, not
+    # the contacts along it); the same value and reason as SKY130's
+    # rules.tcl ring_pitch. tests/cases/sg13g2/ring_pitch.py holds it:
+    # 2.000 um passes, 2.005 um fails (t_sg13g2_ring_pitch)
+    "ring_pitch": 2.00,
 }
