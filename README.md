@@ -279,8 +279,10 @@ ring is an n-tap ring tied to VDD.
 `run_drc.py --run_mode=deep --no_density` (pass: no item in its reports;
 density rules belong to a finished, filled tile) and `run_lvs.py` against its
 `.cdl` (pass: "netlists match"; W and L are compared), and the ring check
-(`flow/klayout/ringcheck.py`: closed, around every gate, contacted on each
-side, tied to its pin) on each ring. `make faults PDK=ihp-sg13g2` plants a W
+(`flow/klayout/ringcheck.py`: closed, around every gate, contacted along each
+side with no stretch above the ring pitch, 2.00 um as on SKY130
+(`kits/ihp-sg13g2/rules.py` PITCH `ring_pitch`), without a Cont under Metal1,
+tied to its pin) on each ring. `make faults PDK=ihp-sg13g2` plants a W
 +20 % (LVS), a unit 0.105 um from its dummy (DRC `Act.b`), an opened,
 an uncontacted and an untied ring (ring check), and shows each caught. On
 SG13G2 the benches' second netlist is the devices the kit's LVS deck
