@@ -3,7 +3,8 @@
 # goes through librelane (PyPI librelane, the version the Makefile pins, in
 # build/venv-librelane) with curmon as a hard macro from its own views:
 # cells/curmon.lef, the GDS Magic writes (make gds), cells/curmon*.lib, and a
-# black-box Verilog module made here from the LEF's pins. The flow places and
+# black-box Verilog module made here from the LEF's pins, and the SDC, corner
+# pairs and floorplan of spec/macro.tsv (flow/macro_lib.tcl). The flow places and
 # routes the top with sky130_fd_sc_hd, and signs it off with Magic and KLayout
 # DRC and netgen LVS. Run folder: build/macro/runs/<tag>; the figures (DRC and
 # LVS counts, step times) go to build/macro/report.md and, with -doc 1, to
@@ -41,8 +42,15 @@ set gds [file join [build_root] gds curmon.gds]
 if {![file exists $gds]} {
     if {[catch {exec tclsh [file join $root flow gds.tcl] curmon [file join $root cells] 2>@1} out]} { fail 1 "make gds: $out" }
 }
+# the run's constraints from spec/macro.tsv; librelane starts only when the
+# SDC, the Liberty map, the corners librelane has and each Liberty's own
+# operating point agree with it
+if {[catch {mac::spec} spec]} { fail 1 "spec/macro.tsv: $spec" }
+set views [mac::config $dir $gds $spec]
+set diffs [mac::constraint_diffs $spec [dict get [lindex $views 0] PNR_SDC_FILE] [lindex $views 2] [mac::venv]]
+if {[llength $diffs]} { fail 1 "the run's constraints differ from spec/macro.tsv:\n  [join $diffs "\n  "]" }
 set cfg [file join $dir config.json]
-set fh [open $cfg w]; puts -nonewline $fh [mac::json {*}[mac::config $dir $gds]]; close $fh
+set fh [open $cfg w]; puts -nonewline $fh [mac::json {*}$views]; close $fh
 set tag [dict get $o tag]
 if {$tag eq ""} { set tag [clock format [clock seconds] -gmt 1 -format RUN_%Y%m%d_%H%M%S] }
 set log [file join $dir $tag.log]

@@ -5,13 +5,16 @@
 # macro's GDS, LEF, one Liberty per corner that exist, places u_mon, and keeps the
 # resizer off IREF and the three supply wires of macro/curmon_chip.v. A LEF without
 # supply pins is refused; a black box from a LEF missing a pin is caught.
+# The run's constraints (spec/macro.tsv: SDC, corner pairs, die) are
+# tests/t_macro_spec.tcl's.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::root lib flowlib.tcl]
 source [file join $::root flow macro_lib.tcl]
 set dir [bdir test macro]
 set lef [file join $::root cells curmon.lef]
 set pins [mac::lef_pins $lef]
-lassign [mac::config $dir /nowhere/curmon.gds] c bb libs gds flef place
+set spec [mac::spec]
+lassign [mac::config $dir /nowhere/curmon.gds $spec] c bb libs gds flef place
 proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc bb_ports {f} {
     set out {}
@@ -29,7 +32,7 @@ check flow_lef_only_use_changed [expr {[llength $a] == [llength $b] && [llength 
 # config
 set ok 1
 dict for {pat fs} $libs { foreach f $fs { if {![file exists $f]} { set ok 0 } } }
-check config_libs_exist [expr {$ok && [dict size $libs] == 3}] $libs
+check config_libs_exist [expr {$ok && [dict size $libs] == [dict size [dict get $spec corners]]}] $libs
 set rx [dict get $c RSZ_DONT_TOUCH_RX]
 set v [readf [file join $::root macro curmon_chip.v]]
 set nets {}

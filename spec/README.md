@@ -38,6 +38,26 @@ PDK=ihp-sg13g2` (docs/hand-analysis-sg13g2.md). That kit's results go to
 `build/results/ihp-sg13g2/`; the list of figures not yet met judges them by
 this file and names their rows `id@ihp-sg13g2`.
 
+## macro.tsv (the constraints of make macro)
+
+Not a `*.spec` file (`lib/spec.tcl` loads every `spec/*.spec` as curmon
+rows): the constraints of the chip-level run (`make macro`, flow/macro.tcl),
+tab-separated, `#` comments, one row per constraint with its reason:
+
+    sdc        NAME  VALUE  UNIT  REASON      clock, I/O delays, derates, drive, load, limits
+    floorplan  NAME  VALUE  UNIT  REASON      the die around the macro (its size from the LEF)
+    corner     STA_CORNER  LIBERTY  PROCESS  TEMP_C  VDD_V  RC  REASON
+
+`flow/macro_lib.tcl` (`mac::spec`) reads it and writes the run's SDC (given to
+librelane as `PNR_SDC_FILE` and `SIGNOFF_SDC_FILE`), `CLOCK_PORT`/`CLOCK_PERIOD`,
+the die and the macro's Liberty map (each STA corner -> its curmon Liberty);
+no figure of the run is typed in the flow. A malformed line is an error naming
+`file:line`; every row name of `mac::names` must be present, with its unit.
+Before librelane starts, flow/macro.tcl refuses a run whose SDC, Liberty map,
+corner list (librelane's sky130 `STA_CORNERS`) or Liberty headers
+(`nom_temperature`, `nom_voltage`, `operating_conditions`, `voltage_map`)
+differ from the rows; tests/t_macro_spec.tcl plants each one step off.
+
 ## Results format (every bench writes this)
 
 `build/results/<bench>.res`, one figure per line:
