@@ -24,7 +24,7 @@ proc macrep::metrics {run} {
     }
     set fh [open $f]; set t [read $fh]; close $fh
     set m [dict create]
-    foreach {- k v} [regexp -all -inline {"([a-zA-Z_:]+)":\s*([-0-9.eE+]+|"[^"]*"|null)} $t] {
+    foreach {- k v} [regexp -all -inline {"([a-zA-Z0-9_:]+)":\s*([-0-9.eE+]+|"[^"]*"|null)} $t] {
         dict set m $k [string trim $v \"]
     }
     return $m
@@ -55,6 +55,31 @@ proc macrep::clean {run} {
     return 1
 }
 
+# The run's constraints, from spec/macro.tsv (S, mac::spec) as the flow wrote
+# them into the SDC and the config: the SDC rows, and the corner pairs with
+# the worst slacks the run's metrics M report at each corner.
+proc macrep::constraints {s m} {
+    set t "## Constraints (spec/macro.tsv; its reasons are there)\n\n"
+    set rows {}
+    dict for {k v} [dict get $s sdc] {
+        set u [dict get $s units sdc,$k]
+        lappend rows [list $k $v [expr {$u eq "-" ? "" : $u}]]
+    }
+    append t [md_table {constraint value unit} $rows] "\n"
+    set rows {}
+    dict for {c p} [dict get $s corners] {
+        set ws {}
+        foreach k {setup hold} {
+            set key timing__${k}__ws__corner:$c
+            # not through expr: it would print 0.370 as 0.37
+            if {[dict exists $m $key]} { lappend ws [format %.3f [dict get $m $key]] } else { lappend ws "not reported" }
+        }
+        lappend rows [list $c [dict get $p lib] "[dict get $p process] [dict get $p temp] C [dict get $p vdd] V" [dict get $p rc] {*}$ws]
+    }
+    append t [md_table {"librelane STA corner" "curmon Liberty" "its operating point" "RC corner" "worst setup slack (ns)" "worst hold slack (ns)"} $rows] "\n"
+    return $t
+}
+
 proc macrep::report {run wall rc cores load} {
     variable keys
     set m [metrics $run]
@@ -69,6 +94,7 @@ proc macrep::report {run wall rc cores load} {
         append t "| $d (`$k`) | [expr {[dict exists $m $k] ? [dict get $m $k] : "not reported"}] |\n"
     }
     append t "\nVerdict: [expr {[clean $run] ? "routed, DRC and LVS clean" : "NOT clean (see the counts above and the run folder)"}].\n\n"
+    append t [constraints [mac::spec] $m]
     append t "## Step times\n\n| step | s |\n|---|---:|\n"
     set tot 0
     foreach s [steps $run] {
