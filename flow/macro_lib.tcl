@@ -295,6 +295,12 @@ proc mac::lib_diffs {p} {
 proc mac::ll_corners {venv} {
     set f [lindex [glob -nocomplain [file join $venv lib python* site-packages librelane config pdk_compat.py]] 0]
     if {$f eq ""} { error "no librelane config/pdk_compat.py in $venv" }
+    return [ll_corners_file $f]
+}
+
+# The sky130 STA_CORNERS list of librelane's pdk_compat.py, or of its copy in
+# tests/fixtures (the test reads the copy: a clean clone has no librelane).
+proc mac::ll_corners_file {f} {
     set fh [open $f]; set t [read $fh]; close $fh
     if {![regexp {startswith\("sky130"\):\s*new\["STA_CORNERS"\]\s*=\s*\[([^\]]*)\]} $t -> body]} {
         error "$f: no sky130 STA_CORNERS list"

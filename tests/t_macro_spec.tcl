@@ -50,12 +50,11 @@ dict for {cn p} [dict get $spec corners] {
     if {![file exists $f]} { lappend miss $f }
 }
 check rc_rules_in_kit [expr {$miss eq ""}] $miss
-if {[file isdirectory [mac::venv]]} {
-    set ll [mac::ll_corners [mac::venv]]
-    check spec_corners_are_librelanes [expr {[lsort $ll] eq [lsort [dict keys [dict get $spec corners]]]}] "librelane $ll"
-} else {
-    puts "SKIP spec_corners_are_librelanes (librelane is not installed: make macro-venv; flow/macro.tcl checks it before every run)"
-}
+# librelane's own sky130 corners: its pdk_compat.py's list, copied by
+# command into tests/fixtures (a clean clone has no librelane; flow/macro.tcl
+# holds the installed one to the spec before every run)
+set ll [mac::ll_corners_file [file join $::root tests fixtures librelane-sky130-sta-corners.py.txt]]
+check spec_corners_are_librelanes [expr {[llength $ll] == 9 && [lsort $ll] eq [lsort [dict keys [dict get $spec corners]]]}] "librelane $ll"
 # timed ports: the chip's digital ports (iref and the supply wires are not timed)
 set v [readf [file join $::root macro curmon_chip.v]]
 set ins {}; set outs {}
