@@ -4,8 +4,11 @@
 #   tap_delete            erase the pair's tap strip (DRC: LU.2/LU.3, nwell.4)
 #   mid_short             metal1 from a mid-node column to the S bus (LVS)
 #   gate_open X1 Y1 X2 Y2 erase poly across the given box (LVS)
-#   poly_space            draw a poly stub 0.1 um from a gate (DRC poly.2)
-#   m1_space              draw a metal1 stub 0.07 um from the D bus (DRC met1.2)
+#   poly_space ?D?        draw a poly stub D um (default 0.10) left of the
+#                         first gate (DRC poly.2 needs 0.21)
+#   m1_space ?D?          draw a metal1 stub D um (default 0.07) above the D
+#                         bus (DRC met1.2 needs 0.14)
+#   (tests/t_drc_edge.tcl plants both one grid step inside and at the rule)
 #   erase LAYERS X1 Y1 X2 Y2   erase layers in a box (um)
 #   retype {FROM TO ...}  paint TO over every rect of FROM in the cell's own
 #                         paint (a device of another kind in the same place)
@@ -23,6 +26,14 @@ if {[catch {
     proc pairgeom {} {
         set p [irc::pair_params $::env(PTYPE) $::env(PARGS)]
         return [irc::pair_geom $p]
+    }
+    # a spacing fault's distance D (um): the first fault argument, else DEF
+    proc fdist {fault a def} {
+        set d [lindex $a 0]
+        if {$d eq ""} { return $def }
+        if {![string is double -strict $d] || $d <= 0} { error "$fault: distance D '$d' is not a positive number (um)" }
+        if {![irc::ongrid $d]} { error "$fault: distance D $d is off the [irc::r grid] um grid" }
+        return $d
     }
     switch -- $fault {
         tap_delete {
@@ -55,18 +66,21 @@ if {[catch {
             }
         }
         poly_space {
+            set d [fdist $fault $a 0.10]
             set g [pairgeom]
             lassign [lindex [dict get $g gates] 0] gx1 gx2
-            # a poly island left of the first gate, 0.10 um away (poly.2 needs 0.21)
-            ubox [expr {$gx1 - 0.10 - 0.15}] -0.6 [expr {$gx1 - 0.10}] -0.1
+            # a poly island (0.15 x 0.5) left of the first gate, d away
+            ubox [expr {$gx1 - $d - 0.15}] -0.6 [expr {$gx1 - $d}] -0.1
             paint poly
         }
         m1_space {
+            set d [fdist $fault $a 0.07]
             set g [pairgeom]
             foreach pt [dict get $g ports] {
                 if {[lindex $pt 0] eq "D"} { lassign [lrange $pt 2 5] x1 y1 x2 y2 }
             }
-            ubox $x1 [expr {$y2 + 0.07}] $x2 [expr {$y2 + 0.07 + 0.4}]
+            # 0.4 um tall: its area clears met1.6 (0.083 um2) at the bus width
+            ubox $x1 [expr {$y2 + $d}] $x2 [expr {$y2 + $d + 0.4}]
             paint metal1
         }
         open_net {

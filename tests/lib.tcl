@@ -13,3 +13,21 @@ proc check_error {name pattern body} {
     }
 }
 proc tdone {} { exit [expr {$::tfail ? 1 : 0}] }
+# What a planted copy of a cell adds to and removes from the clean one:
+# {added removed}, each a list of "LAYER x1,y1,x2,y2" (um, 3 decimals).
+# Needs the irradcell package (irc::mag_read).
+proc mag_diff {clean planted} {
+    set a [dict get [irc::mag_read $clean] rects]
+    set b [dict get [irc::mag_read $planted] rects]
+    set added {}; set removed {}
+    foreach layer [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        set ka [mag_keys $a $layer]; set kb [mag_keys $b $layer]
+        foreach k $kb { if {$k ni $ka} { lappend added "$layer $k" } }
+        foreach k $ka { if {$k ni $kb} { lappend removed "$layer $k" } }
+    }
+    return [list $added $removed]
+}
+proc mag_keys {rects layer} {
+    if {![dict exists $rects $layer]} { return {} }
+    return [lmap r [dict get $rects $layer] {join [lmap v $r {format %.3f $v}] ,}]
+}

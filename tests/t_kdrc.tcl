@@ -18,20 +18,11 @@ check kdrc_plant_ran [expr {$rc == 0}] "magic rc $rc, see [file join $d plant.lo
 # 0.10 um left of the first gate, every other layer unchanged
 lappend auto_path [file join $::root tcl]
 package require irradcell
-set clean [dict get [irc::mag_read [file join $::root cells mnp.mag]] rects]
-set plant [dict get [irc::mag_read [file join $d mnp.mag]] rects]
 lassign [lindex [dict get [irc::pair_geom [irc::pair_params $ptype $pargs]] gates] 0] gx1
-set want [list [expr {$gx1 - 0.25}] -0.6 [expr {$gx1 - 0.10}] -0.1]
-proc rkey {r} { join [lmap v $r {format %.3f $v}] , }
-set added {}; set removed {}
-foreach layer [lsort -unique [concat [dict keys $clean] [dict keys $plant]]] {
-    set a [lmap r [expr {[dict exists $clean $layer] ? [dict get $clean $layer] : {}}] {rkey $r}]
-    set b [lmap r [expr {[dict exists $plant $layer] ? [dict get $plant $layer] : {}}] {rkey $r}]
-    foreach k $b { if {$k ni $a} { lappend added "$layer $k" } }
-    foreach k $a { if {$k ni $b} { lappend removed "$layer $k" } }
-}
-check kdrc_fault_planted [expr {$added eq [list "poly [rkey $want]"] && $removed eq {}}] \
-    "added: $added; removed: $removed; expected poly [rkey $want]"
+set want [join [lmap v [list [expr {$gx1 - 0.25}] -0.6 [expr {$gx1 - 0.10}] -0.1] {format %.3f $v}] ,]
+lassign [mag_diff [file join $::root cells mnp.mag] [file join $d mnp.mag]] added removed
+check kdrc_fault_planted [expr {$added eq [list "poly $want"] && $removed eq {}}] \
+    "added: $added; removed: $removed; expected poly $want"
 set rc [catch {exec tclsh [file join $::root flow kdrc.tcl] mir4_ring $d 2>@1} out]
 check kdrc_catches_poly_space [expr {$rc == 1 && [string match "*poly.2*" $out]}] $out
 tdone
