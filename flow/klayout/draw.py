@@ -9,7 +9,9 @@ body tap, the buses and the ring are drawn here. Writes OUTDIR/<cell>.gds (the
 cell and its children) and OUTDIR/<cell>.cdl (its netlist, for the kit's LVS)
 for every drawn cell; a fault (--fault) plants one defect for the sign-off to
 catch: missize (netlist W of one device +20 %), spacing (two mirror units
-pushed together below Activ space).
+pushed together below Activ space: their Activ edges Act_b/2 apart, or D um
+apart with --fault spacing=D; tests/t_sg13g2_drc_edge.tcl draws it one grid
+step inside Act_b and at it).
 """
 import importlib.util
 import json
@@ -43,7 +45,7 @@ class Drawer:
     """Draws the described cells into one layout; keeps each cell's circuit
     (pins, devices or instances) for the netlist and its ports for the parents."""
 
-    def __init__(self, db, kit, fault=""):
+    def __init__(self, db, kit, fault="", fault_d=None):
         self.db = db
         self.K = kit
         self.R = kit.RULES
@@ -53,6 +55,8 @@ class Drawer:
         self.li = {k: self.ly.layer(*v) for k, v in kit.LAYERS.items()}
         self.cells = {}     # name -> dict(cell, info)
         self.fault = fault
+        # the spacing fault's Activ distance between a dummy and its unit
+        self.fault_d = kit.RULES["Act_b"] / 2 if fault_d is None else fault_d
 
     # ---- drawing helpers (um)
     def snap(self, x):
@@ -190,8 +194,8 @@ class Drawer:
             x = k * (uw + gap) - ui["x1"]
             if self.fault == "spacing" and k == 1:
                 # planted: the first active unit pushed into the dummy, Activ
-                # edges R["Act_b"]/2 apart
-                x -= gap - R["Act_b"] / 2
+                # edges fault_d apart
+                x -= gap - self.fault_d
             xs.append(x)
             cell.insert(self.db.DCellInstArray(u["cell"].cell_index(), self.db.DTrans(self.snap(x), 0)))
         w = ui["w"]
@@ -344,20 +348,38 @@ class Drawer:
         os.replace(os.path.join(outdir, name + ".cdl.tmp"), os.path.join(outdir, name + ".cdl"))
 
 
+def parse_fault(args):
+    """--fault NAME: (name, distance or None). spacing=D sets the spacing
+    fault's Activ distance D (um, positive; on the kit's grid, checked by
+    the drawer's caller once the kit is known)."""
+    if not args:
+        return "", None
+    name, _, d = args[-1].partition("=")
+    if args[0] != "--fault" or len(args) != 2 or name not in ("missize", "spacing") or (d and name != "spacing"):
+        die("--fault takes missize or spacing[=D] (got %s)" % " ".join(args))
+    if not d:
+        return name, None
+    try:
+        v = float(d)
+    except ValueError:
+        v = -1
+    if v <= 0:
+        die("--fault spacing=D: D '%s' is not a positive distance (um)" % d)
+    return name, v
+
+
 def main(argv):
     if len(argv) < 3:
-        die("usage: draw.py DESIGN.json OUTDIR [--fault missize|spacing]")
+        die("usage: draw.py DESIGN.json OUTDIR [--fault missize|spacing[=D]]")
     design, outdir = argv[1], argv[2]
-    fault = ""
-    if len(argv) > 3:
-        if argv[3] != "--fault" or len(argv) != 5 or argv[4] not in ("missize", "spacing"):
-            die("--fault takes missize or spacing (got %s)" % " ".join(argv[3:]))
-        fault = argv[4]
+    fault, fault_d = parse_fault(argv[3:])
     with open(design) as fh:
         desc = json.load(fh)
     kit = load_kit(desc["kit"])
+    if fault_d is not None and abs(fault_d / kit.GRID - round(fault_d / kit.GRID)) > 1e-6:
+        die("--fault spacing=D: D %g is off the %g um grid of %s" % (fault_d, kit.GRID, kit.KIT))
     import klayout.db as db
-    dr = Drawer(db, kit, fault)
+    dr = Drawer(db, kit, fault, fault_d)
     os.makedirs(outdir, exist_ok=True)
     drawn = []
     for d in desc["cells"]:
@@ -378,7 +400,7 @@ def main(argv):
             if d["name"] in drawn:
                 extra = " %s %s" % (d["tap"], d["pin"]) if d["kind"] == "ring" else ""
                 fh.write("%s %s%s\n" % (d["name"], d["kind"], extra))
-    print("drew %s into %s%s" % (" ".join(drawn), outdir, " (fault %s)" % fault if fault else ""))
+    print("drew %s into %s%s" % (" ".join(drawn), outdir, " (fault %s)" % " ".join(argv[4:]) if fault else ""))
 
 
 if __name__ == "__main__":
