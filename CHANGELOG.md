@@ -10,6 +10,21 @@ datasheet's header read it. A release is tagged `vX.Y` by `make release V=X.Y`
 Not releasable yet: `make release V=0.2` refuses while `spec/unmet.tsv` lists
 the brief's unbuilt features (issues 15, 16, 17).
 
+- Every gate fails just past its limit (issue 24): each spec row (both kits)
+  one %.6g step past each limit FAILs and passes at it, the margin boundary
+  PASSes and one step short is SHORT (`t_spec_edge`, `tests/cases/spec/edge.res`);
+  the spec held to the brief's table copied into `tests/fixtures/` (`t_spec_brief`);
+  Magic and KLayout DRC one grid step past poly.2 / met1.2 and SG13G2's Act.b
+  flagged, at the rule clean (`t_drc_edge`, `t_sg13g2_drc_edge`); netgen's W/L
+  tolerance from the kit's setup file, 1 nm either side (`t_lvs_tolerance`);
+  the ring checks at their 2.00 um pitch and 0.005 um past it on both kits;
+  every make target refuses `PDK=nokit` by name; `spec/macro.tsv` holds make
+  macro's clock, I/O delays, derates and Liberty/RC corner pairs, and the SDC
+  written from it; the release gate admits an unmet row only when
+  `spec/unmet.tsv` shows it out of reach (analysis, three attempts, best
+  figure); results name their run (`# run ID`) instead of being judged by
+  file times.
+
 - curmon hardened (issue 21). Two common-gate comparators with
   cross-coupled bias vote through two series deglitch switches, so no single
   struck node can raise ALARM; MIM caps on both comparator outputs; the IREF
