@@ -25,7 +25,7 @@ check release_no_tag_made [catch {exec git -C $::root rev-parse -q --verify refs
 set w [bdir test release]
 set c [file join $w clone]
 file delete -force $c
-exec git clone -q $::root $c
+exec git -c advice.detachedHead=false clone -q $::root $c
 foreach f {flow/release.tcl flow/tools.tcl spec/unmet.tcl spec/lib.tcl lib/unmet.tcl lib/spec.tcl tcl/irradcell/VERSION} {
     file mkdir [file dirname [file join $c $f]]
     file copy -force [file join $::root $f] [file join $c $f]
