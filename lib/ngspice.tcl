@@ -3,8 +3,14 @@
 # with one error pattern, and the readers of what ngspice prints and writes.
 
 namespace eval spice {
-    # a log line matching this means the deck did not simulate
-    variable error_pattern {^(.*(simulation\(s\) aborted|Error on line|fatal error|Fatal).*)$}
+    # a log line matching this means the deck did not simulate: an aborted
+    # analysis, and what ngspice-45 prints when it will not read the
+    # netlist (measured: an instance line with extra words, "Too many
+    # parameters for subcircuit type ..." then "Simulation interrupted due
+    # to error!"; an unknown model; a missing include file). A failed
+    # 'meas' ("Error: measure ...") is not here: the bench that needs the
+    # figure names it missing.
+    variable error_pattern {^(.*(simulation\(s\) aborted|Error on line|fatal error|Fatal|Simulation interrupted due to error|Too many parameters|incomplete or empty netlist|unknown subckt|Could not find include file).*)$}
     variable defaults [dict create dir "" each 0 par "" check 1 onDone ""]
 }
 
