@@ -87,6 +87,12 @@ proc pex_netlist {cell {form ""}} {
     return $f
 }
 
+# The text of a file.
+proc read_text {f} {
+    set fh [open $f]; set t [read $fh]; close $fh
+    return $t
+}
+
 # The package (tcl/irradcell) in this interpreter: its argument parser and
 # circuit data serve the drivers too.
 proc need_package {} {
