@@ -143,9 +143,12 @@ proc cmb::iref_line {} {
     return "Iref iref 0 DC $iref"
 }
 
-# PVT list for a form: short = typical + extremes, full = 5 x 3 x 3.
+# PVT list for a form: short = typical + extremes, full = 5 x 3 x 3,
+# fault = typical alone (the planted-fault suite's form, flow/faults.tcl:
+# a planted fault moves the typical figure out of its limit; one deck).
 proc cmb::pvt {form {full_corners {tt ss ff sf fs}} {temps {-40 27 125}} {vdds {1.08 1.2 1.32}}} {
     variable short_pvt
+    if {$form eq "fault"} { return [lrange $short_pvt 0 0] }
     # short form: the first short_pvt conditions on a post-layout netlist
     # (flow/pex_params.tcl: typical and the two extreme combinations on the
     # full R+C netlist, ~10x slower), all of them otherwise

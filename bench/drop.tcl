@@ -1,7 +1,8 @@
 # make bench B=drop [FULL=1]: pass-device drop V(VDD_IN) - V(VDD_OUT) at
 # Iload = 10 mA, VDD = 1.08 V (pass_drop, mV). DC operating point.
 # short: tt 27 C, ss 125 C, sf -40 C (the analysis's worst), ff -40 C;
-# full: tt/ss/ff/sf/fs x -40/27/125 C. IRC_NETLIST selects the netlist
+# full: tt/ss/ff/sf/fs x -40/27/125 C; fault (flow/faults.tcl): tt 27 C.
+# IRC_NETLIST selects the netlist
 # (the extracted one then includes the metal, as the spec row asks).
 source [file join [file dirname [file normalize [info script]]] curmon_lib.tcl]
 
@@ -19,7 +20,9 @@ proc dropb::deck {corner temps dut} {
 proc run_drop {form} {
     set dir [bench::rundir drop]
     set dut [cmb::dut $dir]
-    if {$form eq "short"} {
+    if {$form eq "fault"} {
+        set plan {tt {27}}
+    } elseif {$form eq "short"} {
         set plan {tt {27} ss {125} sf {-40} ff {-40}}
     } else {
         set plan {}

@@ -4,7 +4,8 @@
 # alarm delay moves the figure by < 0.05 mA) from VDD_OUT; the figure is the
 # load current at which ALARM crosses VDD/2 (trip_threshold, mA).
 # short: tt 27 C 1.2 V plus the extreme combinations (cmb::short_pvt);
-# full: tt/ss/ff/sf/fs x -40/27/125 C x 1.08/1.2/1.32 V. Step cap 100 ns
+# full: tt/ss/ff/sf/fs x -40/27/125 C x 1.08/1.2/1.32 V; fault (the
+# planted-fault suite's form, flow/faults.tcl): tt 27 C 1.2 V. Step cap 100 ns
 # (the load is a straight line, exact at any step; the solver refines at
 # the alarm edge): on the R+C netlist 2.5 min a deck against 8 at 20 ns,
 # trip 19.028 against 19.046 mA (tt). One ngspice process

@@ -121,7 +121,7 @@ Other targets, all writing into the git-ignored `build/`:
 | `make eltcheck CELL=x` | the inner/outer check of an enclosed pair: netgen permutes source and drain, so it cannot see an enclosed device drawn inside out; this extracts the cell and holds each device's inner terminal against the .spice's `*.irc_inner` lines |
 | `make enclosed [FULL=1]` | the enclosed-gate experiment (issue 16; measured on one shared core: about 10 min, FULL=1 about 35 min): its variants (`flow/enclosed_units.tcl`) built under `build/enclosed/cells`, Magic full DRC, KLayout, LVS and eltcheck of each (`build/results/enclosed_signoff.tsv`), the W_eff analysis (`analysis/elt_weff.tcl`), the bench (`bench/enclosed.tcl`: area, ratio and MC spread, compliance, IN capacitance, SET switch sweep and 27 fC strikes against the stacked mir4) and the report (FULL=1: `docs/enclosed-gate.md`, else its copy in `build/enclosed/`) |
 | `make pictures` | the datasheet's pictures of curmon: layout (Magic GDS, KLayout render) and schematic (xschem SVG, `rsvg-convert` from Debian's librsvg2-bin) |
-| `make faults` | plants each fault in a copy under build/ and shows which check caught it |
+| `make faults` | plants each fault in a copy under build/ and shows the check and the message that caught it; a fault counts as caught only when its named check ran to the end and printed its named message (a tool or simulator error is CHECK BROKEN, an edit that changed nothing NOT PLANTED: both fail). `tclsh flow/faults.tcl -cases FILE` adds cases from a file (`tests/cases/faults/broken.cases`: the suite's own proof that it cannot be fooled) |
 | `make pexcheck` | the reduced R+C netlist of curmon (what `PEX=1` simulates) against the full R+C netlist: trip, drop and delay at typical and ss -40 C 1.08 V, held to 0.1 mA, 0.5 mV and 2 %; writes docs/pexcheck.md (about 10 min on 2 cores: the full netlist's transients) |
 | `make benchmark [OLD="drop delay trip yield"] [N=40]` | a benchmark, not a test: times generate, DRC, LVS, PEX, every bench before and after layout and the yields, runs the stages named in OLD a second time on the full R+C netlist with its old settings, and writes docs/benchmark.md (each stage's time, cores, jobs, the same jobs scheduled on 8 cores, old/new ratios) |
 | `make cace [D=mir4\|curmon] [SRC=schematic\|rcx\|pex\|both] [FORM=short] [P="params"]` | CACE (PyPI `cace` 2.13.0, installed into `build/venv-cace` by `make cace-venv`, which `make test` also runs) runs `cace/mir4.yaml` and `cace/curmon.yaml` headless on the schematic and on its own extraction of the layout; its datasheets land in `build/cace/<design>/doc/`, and `build/cace/compare.md` puts its figure of every condition beside ours (see "CACE datasheets") |
@@ -272,7 +272,8 @@ density rules belong to a finished, filled tile) and `run_lvs.py` against its
 (`flow/klayout/ringcheck.py`: closed, around every gate, contacted on each
 side, tied to its pin) on each ring. `make faults PDK=ihp-sg13g2` plants a W
 +20 % (LVS), a unit 0.105 um from its dummy (DRC `Act.b`), an opened,
-an uncontacted and an untied ring (ring check), and shows each caught. On
+an uncontacted and an untied ring (ring check), and shows each caught with
+its message (a deck that did not finish is CHECK BROKEN, never caught). On
 SG13G2 the benches' second netlist is the devices the kit's LVS deck
 extracted from the layout (tag `ext`: drawn W, L and junction areas, no wire
 R or C); parasitic extraction and curmon itself are not on this kit yet
