@@ -2,7 +2,8 @@
 # nothing; a small array and the analysis' 2000-finger array are DRC-clean
 # (full style) and LVS-clean against their own .sch and .spice; the replica
 # count follows -replica (2:2000 draws two replica fingers, and its layout
-# fails LVS against the 1:2000 views: the planted "replica widened" fault);
+# fails LVS against the 1:2000 views with one device more: the planted
+# "replica widened" fault, caught only on that message of a finished netgen);
 # the R+C extraction of the 2000-finger array simulates and its drop at
 # 10 mA holds the brief's 60 mV with the metal (pins to fingers) under 1.2 ohm.
 source [file join [file dirname [info script]] lib.tcl]
@@ -42,19 +43,25 @@ foreach c {tsmall tpass tpass2} {
     check drc_$c [expr {![catch {exec tclsh $so drc $c $dir} out]}] [string map {\n { }} $out]
     check lvs_$c [expr {![catch {exec tclsh $so lvs $c $dir} out]}] [string map {\n { }} $out]
 }
-# planted fault: the 2:2000 layout against the 1:2000 netlist
+# planted fault: the 2:2000 layout against the 1:2000 netlist. Caught only
+# when netgen ran to its final result, found no unique match, and counts the
+# one extra replica finger (2000 pass + 2 replica + 2 dummy fingers against
+# 2000 + 1 + 2): no report, or a mismatch of another kind, is a FAIL
 set lay [exec tclsh $so pex tpass $dir]
-set fault_ok 0
 set fh [open [file join $dir tpass.spice]]; set t [read $fh]; close $fh
 set fh [open [file join $dir fault_ref.spice] w]; puts -nonewline $fh [string map {tpass tpass2} $t]; close $fh
-catch {exec netgen -batch lvs "[file join $::root build ext lvs tpass2 tpass2.lvs.spice] tpass2" \
-        "[file join $dir fault_ref.spice] tpass2" $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl \
-        [file join $dir fault.out]}
-if {[file exists [file join $dir fault.out]]} {
-    set fh [open [file join $dir fault.out]]; set fo [read $fh]; close $fh
-    set fault_ok [expr {![regexp -line {^Final result: Circuits match uniquely\.} $fo] || [string match "*Property errors*" $fo]}]
-}
-check pa_fault_replica2x_caught $fault_ok
+set lay2 [file join $::root build ext lvs tpass2 tpass2.lvs.spice]
+set fout [file join $dir fault.out]
+file delete -force $fout
+check pa_fault_replica2x_extracted [file exists $lay2] "no extraction $lay2"
+catch {exec netgen -batch lvs "$lay2 tpass2" "[file join $dir fault_ref.spice] tpass2" \
+        $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $fout}
+set fo ""
+if {[file exists $fout]} { set fh [open $fout]; set fo [read $fh]; close $fh }
+check pa_fault_replica2x_report [regexp -line {^Final result: } $fo] "netgen wrote no report with a final result ($fout)"
+set extra {^sky130_fd_pr__pfet_01v8_lvt \(2004->\d+\)\s*\|sky130_fd_pr__pfet_01v8_lvt \(2003->\d+\)}
+check pa_fault_replica2x_caught [expr {![regexp -line {^Final result: Circuits match uniquely\.} $fo] && [regexp -line $extra $fo]}] \
+    "expected netgen's device count 2004 (layout) against 2003 in $fout"
 # R+C extraction simulates: drop at 10 mA and metal resistance
 set pex [file join $::root build ext pex tpass tpass.pex.spice]
 set sim [file join $dir sim]
