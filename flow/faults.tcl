@@ -44,15 +44,24 @@ set mnp_w [dict get $mnp_a -w]
 set mnp_w2 [expr {1.5 * $mnp_w}]
 set mnp_wide [dict replace $mnp_a -w $mnp_w2]
 
+# The planted DRC spacing cuts sit one grid step past their rule (the rule
+# table tcl/irradcell/rules.tcl; tests/t_drc_edge.tcl holds it to the kit's
+# decks and shows the rule itself clean), so a check that caught only gross
+# cuts would miss them.
+lappend auto_path [file join $root tcl]
+package require irradcell
+set poly_past [format %.3f [expr {[irc::r poly_space] - [irc::r grid]}]]
+set m1_past [format %.3f [expr {[irc::r m1_space] - [irc::r grid]}]]
+
 # netgen's lines, as it prints them (two columns: layout | reference)
 set nomatch_mid {^\(no matching net\)\s*\|Net: \S+/MID\s*$}
 set cases [subst -nocommands -nobackslashes {
     {mid_short    mir4_ring {magic mnp mid_short}                              lvs
         {$nomatch_mid}
         "mid node of a redundant pair shorted to its source (layout)"}
-    {poly_space   mir4_ring {magic mnp poly_space}                             drc
+    {poly_space   mir4_ring {magic mnp {poly_space $poly_past}}                drc
         {\(poly\.2\)$}
-        "a poly spacing cut (poly.2)"}
+        "a poly spacing cut to $poly_past um, one grid step under poly.2"}
     {ring_segment mir4_ring {magic mir4_ring ring_cut 0.5}                     ringcheck
         {^FAIL ring mir4_ring \(\S+\): not closed}
         "a ring segment deleted"}
@@ -65,9 +74,9 @@ set cases [subst -nocommands -nobackslashes {
     {net_open     mir4_ring {magic mir4 open_net {IN metal2}}                  lvs
         {^Cell mir4_ring \(0\) disconnected node: IN\s*$}
         "a net opened in layout (IN track cut)"}
-    {m1_space     mir4_ring {magic mnp m1_space}                               drc
+    {m1_space     mir4_ring {magic mnp {m1_space $m1_past}}                    drc
         {\(met1\.2\)$}
-        "a spacing cut on metal1 (met1.2)"}
+        "a metal1 spacing cut to $m1_past um, one grid step under met1.2"}
     {nat_to_lvt   shifter   {magic shifter {retype {nnmos nmoslvt mvndiff ndiff mvndiffc ndiffc}}} lvs
         {^\(no matching element\)\s*\|sky130_fd_pr__nfet_03v3_nvt \(1\)}
         "the native follower of the level shifter replaced by an lvt nfet (layout)"}

@@ -23,5 +23,5 @@ lappend cases \
         {^Net: XPA/G\s*\|\(no matching net\)} "the pass-device gate opened: the via stack from its gate strap to VSS cut (layout)"] \
     [list pass_gate_open_pex curmon {magic curmon {via_cut curmon_pa XPA G 0.6}} pexspec:drop:fault \
         [spec_fail pass_drop] "the pass-device gate opened, re-simulated on its R+C extraction"] \
-    [list poly_space_bias curmon {magic curmon_umnb poly_space} drc \
-        {\(poly\.2\)$} "a poly spacing cut inside curmon (bias pair)"]
+    [list poly_space_bias curmon [list magic curmon_umnb [list poly_space $poly_past]] drc \
+        {\(poly\.2\)$} "a poly spacing cut to $poly_past um inside curmon (bias pair), one grid step under poly.2"]
