@@ -8,7 +8,7 @@ source [file join $::root lib flowlib.tcl]
 set um [file join $::root spec unmet.tcl]
 set cases [file join $::root tests cases]
 proc unmet {args} {
-    set rc [catch {exec tclsh $::um {*}$args 2>@1} out opts]
+    set rc [catch {exec env -u IRC_RUN tclsh $::um {*}$args 2>@1} out opts]
     if {$rc} { set rc [lindex [dict get $opts -errorcode] 2] }
     return [list $rc $out]
 }
