@@ -13,12 +13,12 @@ pushed together below Activ space: their Activ edges Act_b/2 apart, or D um
 apart with --fault spacing=D; tests/t_sg13g2_drc_edge.tcl draws it one grid
 step inside Act_b and at it).
 """
-import importlib.util
 import json
 import os
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import kitrules  # the one loader of kits/<kit>/rules.py (this folder)
+
 
 
 def die(msg):
@@ -28,12 +28,10 @@ def die(msg):
 
 def load_kit(kit):
     """The kit's rule module and its PCell library."""
-    path = os.path.join(ROOT, "kits", kit, "rules.py")
-    if not os.path.exists(path):
-        die("kit '%s': no %s" % (kit, path))
-    spec = importlib.util.spec_from_file_location("kitrules", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
+    try:
+        mod = kitrules.load(kit)
+    except ValueError as e:
+        die(str(e))
     tech = os.path.join(os.environ["PDK_ROOT"], kit, "libs.tech", "klayout")
     sys.path[:0] = [os.path.join(tech, "python"),
                     os.path.join(tech, "python", "pycell4klayout-api", "source", "python")]

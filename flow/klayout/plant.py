@@ -7,13 +7,12 @@ FAULT: open    (a 1 um window cut through the top side of the ring: Activ, Cont,
        untied  (the metal1 ties from the ring to the guarded cell's rail removed)
 Only TOP's own shapes (the ring) are touched; the guarded cell is unchanged.
 """
-import importlib.util
-import os
 import sys
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import kitrules  # the one loader of kits/<kit>/rules.py (this folder)
+
 
 
 def die(msg):
@@ -25,9 +24,10 @@ def main(argv):
     if len(argv) != 6 or argv[4] not in ("open", "nocont", "untied"):
         die("usage: plant.py KIT IN.gds TOP open|nocont|untied OUT.gds")
     kit, src, top, fault, out = argv[1:]
-    spec = importlib.util.spec_from_file_location("kitrules", os.path.join(ROOT, "kits", kit, "rules.py"))
-    K = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(K)
+    try:
+        K = kitrules.load(kit)
+    except ValueError as e:
+        die(str(e))
     ly = db.Layout()
     ly.read(src)
     c = ly.cell(top)
