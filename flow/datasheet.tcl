@@ -1,15 +1,24 @@
 # Generate the curmon datasheet (docs/curmon.md) and the list of every measured figure (docs/curmon-figures.md) from measured results and the design's one description.
-#   tclsh flow/datasheet.tcl ?-results DIR? ?-out FILE? ?-figures FILE? ?OUT?
-# (defaults: build/results, docs/curmon.md, OUT's name with -figures.md)
+#   tclsh flow/datasheet.tcl ?-results DIR? ?-from-figures RECORD? ?-out FILE?
+#       ?-figures FILE? ?-pexcheck FILE? ?OUT?
+# (defaults: build/results, none, docs/curmon.md, OUT's name with
+# -figures.md, docs/pexcheck.md)
 # Reads: DIR/*.res (schematic NAME.res, post-layout NAME_post.res or a
-# condition tagged post/layout), DIR/alarm_dc.txt and alarm_dc_post.txt
-# (bench alarm_dc), every
+# condition tagged post/layout) or, with -from-figures, a record of every
+# figure as this script writes it (docs/curmon-figures.md: its lines name
+# their results file and the run's date); DIR/alarm_dc.txt and
+# alarm_dc_post.txt (bench alarm_dc), every
 # spec/*.spec (spec::load_all: limits, conditions, reasons, margin rule), the
 # circuit (irc::curmon_circuit, curmon_params, curmon_mirrors, curmon_caps,
 # curmon_pin_use) and the device table (irc::devices). Nothing below is a
-# typed figure. Prints the sign-off summary; exits 1 when a row FAILs, is
-# SHORT of its margin, is measured at neither stage (or at one stage where
-# it needs two), or a report the sheet quotes is missing.
+# typed figure. Every figure the sheet quotes of a row (its sentence, its
+# min, typ and max) is the extreme over every stage and form measured, with
+# its condition and stage; min <= typ <= max is checked first (a row that
+# breaks it: exit 1, nothing written). docs/pexcheck.md's table is called
+# the same netlist as the figures only where its figures agree with them.
+# Prints the sign-off summary; exits 1 when a row FAILs, is SHORT of its
+# margin, is measured at neither stage (or at one stage where it needs
+# two), or a report the sheet quotes is missing.
 set ::root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $::root lib flowlib.tcl]
 need_package
@@ -41,25 +50,83 @@ proc ds::cond_parse {cond} {
     return $d
 }
 
+# The stage of a figure: post-layout when its file is a _post one or its
+# condition is tagged post or layout, else the schematic's (pre).
+proc ds::stage_of {file cond} {
+    set post [expr {[string match *_post [file rootname [file tail $file]]] || [regexp {\mpost\M|layout} $cond]}]
+    return [expr {$post ? "post" : "pre"}]
+}
+
+# A results file whose figures are rows: the yield reports other than the CI
+# yield (yield.res) are not.
+proc ds::row_file {file} {
+    set base [file rootname [file tail $file]]
+    return [expr {$base eq "yield" || ![string match yield* $base]}]
+}
+
 # Every figure of the results folder: {figs errors}, figs a dict id -> list
-# of dicts {cond val stage file}. The yield reports other than the CI
-# yield (yield.res) are not rows.
+# of dicts {cond val stage file}.
 proc ds::figures {resdir spec} {
     set figs [dict create]; set errors {}
     foreach f [lsort [glob -nocomplain -directory $resdir *.res]] {
-        set base [file rootname [file tail $f]]
-        if {$base ne "yield" && [string match yield* $base]} continue
+        if {![row_file $f]} continue
         lassign [spec::results $f] rows errs
         lappend errors {*}$errs
         foreach r $rows {
             lassign $r id cond val n
             if {![dict exists $spec $id]} { lappend errors "$f:$n: id '$id' is not in any spec/*.spec"; continue }
-            set post [expr {[string match *_post $base] || [regexp {\mpost\M|layout} $cond]}]
-            dict lappend figs $id [dict create cond $cond val $val stage [expr {$post ? "post" : "pre"}] \
-                file [file tail $f]]
+            dict lappend figs $id [dict create cond $cond val $val stage [stage_of $f $cond] file [file tail $f]]
         }
     }
     return [list $figs $errors]
+}
+
+# The figures of a record that figures_md wrote (-from-figures): {figs
+# errors}, as ds::figures. A line's file column names its results file;
+# the stage is derived from it as from a results folder and must agree with
+# the record's own stage column; the unit must be the row's.
+proc ds::figures_record {file spec} {
+    set figs [dict create]; set errors {}; set n 0
+    foreach line [split [read_text $file] \n] {
+        incr n
+        if {![string match "| *" $line] || [string match "|-*" $line]} continue
+        set c [lmap x [split [string trim $line |] |] {string trim $x}]
+        if {[lindex $c 0] eq "row"} continue
+        if {[llength $c] != 8} { lappend errors "$file:$n: expected 8 cells (row | condition | stage | file | measured | unit | margin | verdict), got [llength $c]"; continue }
+        lassign $c id cond stage src val unit m
+        if {$val eq "not measured"} continue
+        if {![dict exists $spec $id]} { lappend errors "$file:$n: id '$id' is not in any spec/*.spec"; continue }
+        if {![spec::isnum $val]} { lappend errors "$file:$n: measured '$val' is not a number"; continue }
+        if {$unit ne [dict get $spec $id unit]} { lappend errors "$file:$n: unit '$unit' is not row $id's [dict get $spec $id unit]"; continue }
+        if {![string match *.res $src]} { lappend errors "$file:$n: file '$src' is not a results file (NAME.res)"; continue }
+        if {![row_file $src]} continue
+        set st [stage_of $src $cond]
+        if {$stage ne $st} { lappend errors "$file:$n: stage '$stage', but file $src and condition '$cond' make it $st"; continue }
+        set it [dict create cond $cond val $val stage $st file $src]
+        if {[spec::isnum $m]} {
+            if {abs($m - [spec::margin $spec $id $val]) > [ulp4 $val] + [ulp4 $m]} {
+                lappend errors "$file:$n: margin $m is not row $id's margin at $val ([fmt [spec::margin $spec $id $val]]): judged against another limit"; continue
+            }
+            dict set it margin $m
+        }
+        dict lappend figs $id $it
+    }
+    if {![dict size $figs] && ![llength $errors]} { lappend errors "$file: no figure (lines | row | condition | stage | file | measured | ...)" }
+    return [list $figs $errors]
+}
+
+# A figure's margin to row ID's limit as the sheet states it: the record's
+# own where it was read from one (computed from the measured value before it
+# was rounded to 4 digits; figures_record holds it to today's limit), else
+# from its value. Figures are ranked by their value (ds::worst): a margin
+# to 4 digits can be coarser than the value.
+proc ds::margin_of {spec id it} {
+    return [expr {[dict exists $it margin] ? [dict get $it margin] : [spec::margin $spec $id [dict get $it val]]}]
+}
+
+# The last digit of a number written with 4 significant digits (fmt).
+proc ds::ulp4 {x} {
+    return [expr {$x == 0 ? 1e-300 : pow(10, floor(log10(abs($x))) - 3)}]
 }
 
 # The figure of ITEMS with the least margin to row ID's limit (or "").
@@ -76,20 +143,73 @@ proc ds::of_stage {items stage} {
     return [lmap it $items { if {[dict get $it stage] ne $stage} continue; set it }]
 }
 
-# The typical figure: tt at 27 C (1.20 V preferred), of the stage that
-# decides; the worst of them when several (nodes, supplies). "" if none.
-proc ds::typical {spec id items stage} {
-    foreach st [list $stage pre post] {
-        set tt [lmap it [of_stage $items $st] {
-            set c [cond_parse [dict get $it cond]]
-            if {[dict get $c corner] ne "tt" || [dict get $c T] ne "27"} continue
-            set it
-        }]
-        set at12 [lmap it $tt { if {[dict get [cond_parse [dict get $it cond]] V] ne "1.20"} continue; set it }]
-        if {[llength $at12]} { return [worst $spec $id $at12] }
-        if {[llength $tt]} { return [worst $spec $id $tt] }
+# The typical figure: tt 27 C at 1.20 V, the worst of them over every stage
+# and form (nodes, loads, schematic and post-layout); where a row has none
+# at 1.20 V, the worst tt 27 C figure at another supply, which every quote
+# of it names (typ_quote). "" if none.
+proc ds::typical {spec id items} {
+    set tt [lmap it $items {
+        set c [cond_parse [dict get $it cond]]
+        if {[dict get $c corner] ne "tt" || [dict get $c T] ne "27"} continue
+        set it
+    }]
+    set at12 [lmap it $tt { if {[supply $it] ne "1.20"} continue; set it }]
+    return [worst $spec $id [expr {[llength $at12] ? $at12 : $tt}]]
+}
+
+proc ds::supply {it} { return [dict get [cond_parse [dict get $it cond]] V] }
+
+# What the sheet quotes of a row, over every stage and form measured: the
+# min, typ and max columns (in that order) and the worst figure (least
+# margin, what the summary says), each an item or "".
+proc ds::extremes {spec id items} {
+    set lo ""; set hi ""
+    foreach it $items {
+        if {$lo eq "" || [dict get $it val] < [dict get $lo val]} { set lo $it }
+        if {$hi eq "" || [dict get $it val] > [dict get $hi val]} { set hi $it }
     }
-    return ""
+    return [dict create min $lo typ [typical $spec $id $items] max $hi worst [worst $spec $id $items]]
+}
+
+# min <= typ <= max for every row, as the columns are about to be written:
+# the list of violations, each naming its row.
+proc ds::disorder {order ex} {
+    set bad {}
+    foreach id $order {
+        set e [dict get $ex $id]
+        foreach {a b} {min typ typ max min max} {
+            set x [dict get $e $a]; set y [dict get $e $b]
+            if {$x eq "" || $y eq "" || [dict get $x val] <= [dict get $y val]} continue
+            lappend bad "row $id: $a [fmt [dict get $x val]] ([cond_text $x]) > $b [fmt [dict get $y val]] ([cond_text $y])"
+        }
+    }
+    return $bad
+}
+
+# A figure's condition in words, with its stage: "ss 125 C 1.08 V, load 0 %,
+# ALARM_p, schematic".
+proc ds::cond_text {it} {
+    set c [cond_parse [dict get $it cond]]
+    set where [join [lmap {x u} [list [dict get $c corner] "" [dict get $c T] " C" [dict get $c V] " V"] { if {$x eq ""} continue; set x $x$u }]]
+    set parts [lmap x [list $where [expr {[dict get $c load] eq "" ? "" : "load [dict get $c load] %"}] \
+        [join [dict get $c rest] [expr {[string first " " [dict get $it cond]] >= 0 ? " " : "_"}]]] { if {$x eq ""} continue; set x }]
+    lappend parts [expr {[dict get $it stage] eq "post" ? "post-layout" : "schematic"}]
+    return [join $parts {, }]
+}
+
+# A quoted figure: "10.7 %VDD (ss 125 C 1.08 V, load 0 %, ALARM_p, schematic)".
+proc ds::quote {it {unit ""}} {
+    return "[fmt [dict get $it val]][expr {$unit eq "" ? "" : " $unit"}] ([cond_text $it])"
+}
+
+# A typical figure, WORD after its value ("typical" in a sentence), and
+# beside it its supply when that is not 1.20 V: "40.69 mV typical at 1.08 V
+# (tt 27 C 1.08 V, post-layout)".
+proc ds::typ_quote {it {unit ""} {word ""}} {
+    set V [supply $it]
+    set at [expr {$V eq "1.20" ? "" : $V eq "" ? " at a supply not recorded" : " at $V V"}]
+    set head [join [lmap x [list [fmt [dict get $it val]] $unit $word] { if {$x eq ""} continue; set x }]]
+    return "$head$at ([cond_text $it])"
 }
 
 # What the figures cover: corners, temperatures, supplies, loads, counts.
@@ -124,7 +244,7 @@ proc ds::judge {spec id items} {
     set st [expr {[dict get $r post] ne "" ? "post" : "pre"}]
     set w [dict get $r $st]
     dict set r stage $st
-    dict set r margin [spec::margin $spec $id [dict get $w val]]
+    dict set r margin [margin_of $spec $id $w]
     set v [spec::verdict $spec $id [dict get $w val]]
     # a figure failing at the other stage fails the row too
     foreach o {pre post} {
@@ -151,29 +271,29 @@ proc ds::verdict_text {j} {
     return $v
 }
 
-# The summary paragraph: the design's key figures, each from its row.
-proc ds::summary {spec judged typs p figs} {
-    set f [dict create]
-    foreach id [dict keys $judged] {
-        set j [dict get $judged $id]
-        set w [expr {[dict get $j stage] eq "" ? "" : [dict get $j [dict get $j stage]]}]
-        dict set f $id [expr {$w eq "" ? "(not measured)" : "[fmt [dict get $w val]] [dict get $spec $id unit]"}]
-        set t [dict get $typs $id]
-        dict set f typ_$id [expr {$t eq "" ? "(no typical figure)" : "[fmt [dict get $t val]] [dict get $spec $id unit]"}]
-        set vals [expr {[dict exists $figs $id] ? [lmap it [dict get $figs $id] {dict get $it val}] : {}}]
-        dict set f range_$id [expr {![llength $vals] ? "(not measured)" :
-            "[fmt [tcl::mathfunc::min {*}$vals]] .. [fmt [tcl::mathfunc::max {*}$vals]] [dict get $spec $id unit]"}]
-    }
-    set get [list apply {{f k} { expr {[dict exists $f $k] ? [dict get $f $k] : "(no such row)"} }} $f]
+# The summary paragraph: the design's key figures, each the extreme over
+# every stage and form of its row (ex: ds::extremes per row), with its
+# condition and stage.
+proc ds::summary {spec ex p} {
+    set q [list apply {{spec ex id k} {
+        if {![dict exists $ex $id]} { return "(no such row $id)" }
+        set it [dict get $ex $id $k]
+        if {$it eq ""} { return "(not measured)" }
+        set u [dict get $spec $id unit]
+        return [expr {$k eq "typ" ? [ds::typ_quote $it $u typical] : [ds::quote $it $u]}]
+    }} $spec $ex]
     set s "curmon watches the current a load draws through its pass device ([dict get $p ratio] fingers of W/L "
     append s "[dict get $p wpass]/[dict get $p lpass] um beside a one-finger replica) and raises ALARM when it exceeds "
-    append s "[dict get $p ratio] x the replica's [format %g [expr {[dict get $p iref] * 1e6}]] uA: "
-    append s "the trip measures [{*}$get typ_trip_threshold] typical (tt 27 C), [{*}$get range_trip_threshold] over corners, "
-    append s "temperature, supply and mismatch. ALARM rises within [{*}$get trip_delay] (worst) of a step to 40 mA and ignores "
-    append s "over-current pulses up to [{*}$get deglitch] (shortest measured). The pass device drops at most [{*}$get pass_drop] "
-    append s "at 10 mA; the block draws [{*}$get typ_iq] typical, [{*}$get iq] worst, its reference included, and covers "
-    append s "[{*}$get area]. A 27 fC strike on any single drain moves ALARM by at most [{*}$get set_immunity] (alarm: 50 %VDD); "
-    append s "the smallest charge that raises a false alarm is [{*}$get qcrit_10mA] at 10 mA and [{*}$get qcrit_trip97] at 97 % of the trip."
+    append s "[dict get $p ratio] x the replica's [format %g [expr {[dict get $p iref] * 1e6}]] uA. Each figure below is the "
+    append s "extreme over every stage and form measured (schematic and post-layout; short, full and Monte Carlo), with the "
+    append s "condition and stage it was measured at. The trip measures [{*}$q trip_threshold typ] and spans "
+    append s "[{*}$q trip_threshold min] .. [{*}$q trip_threshold max] over corners, temperature, supply and mismatch. "
+    append s "ALARM rises within [{*}$q trip_delay worst] of a step to 40 mA and ignores over-current pulses up to "
+    append s "[{*}$q deglitch worst]. The pass device drops at most [{*}$q pass_drop worst] at 10 mA; the block draws "
+    append s "[{*}$q iq typ], [{*}$q iq worst] at worst, its reference included, and covers [{*}$q area worst]. "
+    append s "A 27 fC strike on any single drain moves ALARM by at most [{*}$q set_immunity worst], where an alarm is 50 %VDD; "
+    append s "the smallest charge that raises a false alarm is [{*}$q qcrit_10mA worst] at 10 mA and "
+    append s "[{*}$q qcrit_trip97 worst] at 97 % of the trip."
     return $s
 }
 
@@ -186,18 +306,18 @@ proc ds::counts {judged} {
     return "[dict size $judged] rows: [dict get $n PASS] PASS, [dict get $n SHORT] SHORT of the margin rule, [dict get $n FAIL] FAIL, [dict get $n {NOT MEASURED}] not measured; [dict get $n partial] measured at one stage only where both are needed."
 }
 
-# Min/typ/max with the test conditions of every row.
-proc ds::char_table {spec order figs typs} {
-    set t "| row | what | test conditions (spec) | measured at | min | typ (tt 27 C) | max | unit | limit: ours (brief) |\n"
+# Min/typ/max with the test conditions of every row, each figure with its
+# condition and stage (ex: ds::extremes per row, checked by ds::disorder).
+proc ds::char_table {spec order figs ex} {
+    set t "| row | what | test conditions (spec) | measured at | min (condition, stage) | typ: tt 27 C 1.20 V (another supply named) | max (condition, stage) | unit | limit: ours (brief) |\n"
     append t "|---|---|---|---|---|---|---|---|---|\n"
     foreach id $order {
         set s [dict get $spec $id]
         set items [expr {[dict exists $figs $id] ? [dict get $figs $id] : {}}]
-        set vals [lmap it $items {dict get $it val}]
-        set mn [expr {[llength $vals] ? [fmt [tcl::mathfunc::min {*}$vals]] : "not measured"}]
-        set mx [expr {[llength $vals] ? [fmt [tcl::mathfunc::max {*}$vals]] : "not measured"}]
-        set ty [dict get $typs $id]
-        set ty [expr {$ty eq "" ? "-" : "[fmt [dict get $ty val]] ([dict get $ty cond])"}]
+        set e [dict get $ex $id]
+        set mn [expr {[dict get $e min] eq "" ? "not measured" : [quote [dict get $e min]]}]
+        set ty [expr {[dict get $e typ] eq "" ? "-" : [typ_quote [dict get $e typ]]}]
+        set mx [expr {[dict get $e max] eq "" ? "not measured" : [quote [dict get $e max]]}]
         set lim "[dict get $s ours] ([dict get $s brief])"
         append t "| $id | [dict get $s desc] | [dict get $s cond] | [coverage $items] | $mn | $ty | $mx | [dict get $s unit] | $lim |\n"
     }
@@ -463,24 +583,94 @@ proc ds::deglitch_reason {spec} {
 }
 
 # ---------------------------------------------------------------- the files
-proc ds::figures_md {spec order figs} {
-    set d "# curmon: every measured figure\n\nGenerated by `tclsh flow/datasheet.tcl` with docs/curmon.md from the same results; one line per figure.\n\n"
+# A path as the sheet names it: relative to the repository inside it.
+proc ds::shown {path} {
+    set p [file normalize $path]
+    return [expr {[string first $::root/ $p] == 0 ? [string range $p [string length $::root/] end] : $p}]
+}
+
+# The date of a committed file: {date how}, its last commit's date where git
+# has it unchanged, else its modification time.
+proc ds::file_date {f} {
+    set dir [file dirname [file normalize $f]]; set tail [file tail $f]
+    if {![catch {exec git -C $dir status --porcelain -- $tail} st] && $st eq ""
+            && ![catch {exec git -C $dir log -1 {--format=%cs %h} -- $tail} lc] && $lc ne ""} {
+        lassign $lc date h
+        return [list $date "date of [shown $f]'s last commit, $h"]
+    }
+    return [list [clock format [file mtime $f] -format %Y-%m-%d -gmt 1] "date of the file [shown $f]"]
+}
+
+# The run the figures come from: dict date how src. From a results folder:
+# its newest results file's date; from a record: the run it names
+# ("Run of DATE (HOW)."), or, for a record that names none, file_date.
+proc ds::run_of {o} {
+    set rec [dict get $o from-figures]
+    if {$rec ne ""} {
+        set src "the record [shown $rec]"
+        if {[regexp {Run of (\d{4}-\d\d-\d\d) \(([^()]*)\)} [read_text $rec] -> date how]} { return [dict create date $date how $how src $src] }
+        lassign [file_date $rec] date how
+        return [dict create date $date how "the record states no run date: $how" src $src]
+    }
+    set dir [dict get $o results]
+    set t [lmap f [glob -nocomplain -directory $dir *.res] { if {![row_file $f]} continue; file mtime $f }]
+    set src "the results in [shown $dir]/"
+    if {![llength $t]} { return [dict create date - how "no results file" src $src] }
+    return [dict create date [clock format [tcl::mathfunc::max {*}$t] -format %Y-%m-%d -gmt 1] how "its newest results file's date" src $src]
+}
+
+proc ds::figures_md {spec order figs run cmd} {
+    set d "# curmon: every measured figure\n\nGenerated by `$cmd` with docs/curmon.md from [dict get $run src]; one line per figure "
+    append d "(4 significant digits). Run of [dict get $run date] ([dict get $run how]).\n\n"
     append d "| row | condition | stage | file | measured | unit | margin | verdict |\n|---|---|---|---|---|---|---|---|\n"
     foreach id $order {
         if {![dict exists $figs $id]} { append d "| $id | - | - | - | not measured | [dict get $spec $id unit] | - | NOT MEASURED |\n"; continue }
         foreach it [dict get $figs $id] {
             set v [dict get $it val]
-            append d "| $id | [dict get $it cond] | [dict get $it stage] | [dict get $it file] | [fmt $v] | [dict get $spec $id unit] | [fmt [spec::margin $spec $id $v]] | [spec::verdict $spec $id $v] |\n"
+            append d "| $id | [dict get $it cond] | [dict get $it stage] | [dict get $it file] | [fmt $v] | [dict get $spec $id unit] | [fmt [margin_of $spec $id $it]] | [spec::verdict $spec $id $v] |\n"
         }
     }
     return $d
 }
 
+# docs/pexcheck.md's reduced-netlist figures held against this sheet's
+# post-layout figures at the same row and condition, within the pexcheck
+# tolerances (TL: flow/pex_params.tcl; ID in the row's unit, ID_pct in %):
+# {agree table}, agree 1 only when every row has a figure here and agrees.
+proc ds::pex_agreement {spec tab figs tl} {
+    set agree 1; set rows {}
+    foreach l [lrange [split $tab \n] 2 end] {
+        set c [lmap x [split [string trim $l |] |] {string trim $x}]
+        if {[llength $c] < 4} continue
+        lassign $c id cond - red
+        set mine [expr {[dict exists $figs $id] ? [lmap it [of_stage [dict get $figs $id] post] {
+            if {[dict get $it cond] ne $cond} continue; set it }] : {}}]
+        set tol ""; set tu [expr {[dict exists $spec $id] ? " [dict get $spec $id unit]" : ""}]
+        if {[dict exists $tl $id]} { set tol [dict get $tl $id] }
+        if {[dict exists $tl ${id}_pct]} { set tol [dict get $tl ${id}_pct]; set tu " %" }
+        if {![llength $mine] || $tol eq "" || ![spec::isnum $red]} {
+            set agree 0
+            lappend rows [list $id $cond "not measured" $red - [expr {$tol eq "" ? "none" : "$tol$tu"}] NO]
+            continue
+        }
+        foreach it $mine {
+            set v [dict get $it val]
+            set dv [expr {$tu eq " %" ? 100.0 * ($red - $v) / $v : $red - $v}]
+            set ok [expr {abs($dv) <= $tol}]
+            if {!$ok} { set agree 0 }
+            lappend rows [list $id $cond [fmt $v] $red "[format %+.4g $dv]$tu" "$tol$tu" [expr {$ok ? "yes" : "NO"}]]
+        }
+    }
+    if {![llength $rows]} { set agree 0 }
+    return [list $agree [md_table {figure condition "this sheet (post-layout)" "pexcheck reduced" "pexcheck - this sheet" tolerance agrees} $rows]]
+}
+
 # The post-layout netlist's settings, each from its one home
 # (flow/pex_params.tcl: extraction, reduction, simulator settings), and the
-# reduced netlist held against the full R+C one (docs/pexcheck.md). Empty
-# where the flow has no such file.
-proc ds::pex_section {} {
+# reduced netlist held against the full R+C one (PC: docs/pexcheck.md),
+# labelled the same netlist as this sheet's figures only where its figures
+# agree with them (pex_agreement). Empty where the flow has no such file.
+proc ds::pex_section {spec figs pc} {
     set f [file join $::root flow pex_params.tcl]
     if {![file exists $f]} { return "" }
     set prm [source $f]
@@ -507,15 +697,30 @@ proc ds::pex_section {} {
     }
     append d "\nSimulator settings of the post-layout benches (reduced netlist; the full one's in brackets):\n\n| setting | value |\n|---|---|\n"
     dict for {k v} [dict get $prm sim reduced] { append d "| `$k` | $v ([dict get $prm sim full $k]) |\n" }
-    set pc [file join $::root docs pexcheck.md]
-    if {[file exists $pc]} {
-        set fh [open $pc]; set pt [read $fh]; close $fh
-        if {[regexp {(?s)\n(\| figure .*?)\n*$} $pt -> tab]} {
-            set tl [dict get $prm tolerance]
-            append d "\nThe reduced netlist held against the full R+C netlist (docs/pexcheck.md, `make pexcheck`; tolerances "
-            append d "trip [dict get $tl trip_threshold] mA, drop [dict get $tl pass_drop] mV, delay [dict get $tl trip_delay_pct] %):\n\n$tab\n"
-        }
+    if {![file exists $pc]} { return $d }
+    set pt [read_text $pc]
+    if {![regexp {(?s)\n(\| figure .*?)\n*$} $pt -> tab]} { return $d }
+    set tl [dict get $prm tolerance]
+    lassign [pex_agreement $spec $tab $figs $tl] agree cmp
+    append d "\nThe reduced netlist held against the full R+C netlist ([shown $pc], `make pexcheck`; tolerances "
+    append d "trip [dict get $tl trip_threshold] mA, drop [dict get $tl pass_drop] mV, delay [dict get $tl trip_delay_pct] %). "
+    if {$agree} {
+        append d "Same netlist as this sheet's post-layout figures (agreement shown: its reduced-netlist figures beside this sheet's "
+        append d "at the same conditions, within those tolerances):\n\n$tab\n\n$cmp"
+        return $d
     }
+    set head [string range $pt 0 [string first $tab $pt]-1]
+    set net [expr {[regexp {reduced: ([^;,]*?\([^)]*\))} $head -> n] ? $n : "a reduced netlist its header does not name"}]
+    if {[regexp {\d{4}-\d\d-\d\d} $head date]} {
+        set when "$date (its header)"
+    } else {
+        lassign [file_date $pc] date how
+        set when "$date (its header gives no date; $how)"
+    }
+    append d "**This table is from another netlist or run than this sheet's figures:** its reduced netlist $net, of $when; "
+    append d "its figures differ from this sheet's post-layout ones at the same conditions beyond those tolerances, "
+    append d "or this sheet has none there (below). Its table, as [shown $pc] has it:\n\n$tab\n\n"
+    append d "Against this sheet's post-layout figures:\n\n$cmp"
     return $d
 }
 
@@ -550,43 +755,69 @@ proc ds::plots {} {
     return $d
 }
 
-proc ds::write_atomic {file text} {
-    file mkdir [file dirname $file]
-    set fh [open $file.tmp w]; puts -nonewline $fh $text; close $fh
-    file rename -force $file.tmp $file
+proc ds::write_atomic {files} {
+    # every file to its .tmp first, so a failure leaves none half-written
+    foreach {file text} $files {
+        file mkdir [file dirname $file]
+        set fh [open $file.tmp w]; puts -nonewline $fh $text; close $fh
+    }
+    foreach {file text} $files { file rename -force $file.tmp $file }
 }
 
 # ---------------------------------------------------------------- main
-# The options: -results, -out, -figures (beside OUT by default); a plain
-# word is OUT (the former usage).
+# The options: -results, -out, -figures (beside OUT by default),
+# -from-figures (a record instead of the results' .res files), -pexcheck; a
+# plain word is OUT (the former usage).
 proc ds::options {argv} {
-    set usage "tclsh flow/datasheet.tcl ?-results DIR? ?-out FILE? ?-figures FILE? ?OUT?"
+    set usage "tclsh flow/datasheet.tcl ?-results DIR? ?-from-figures RECORD? ?-out FILE? ?-figures FILE? ?-pexcheck FILE? ?OUT?"
     set o [cli::parse flow/datasheet.tcl [list \
         [list -results [file join [build_root] results] str] \
+        [list -from-figures "" str] \
         [list -out [file join $::root docs curmon.md] str] \
-        [list -figures "" str]] $argv $usage]
+        [list -figures "" str] \
+        [list -pexcheck [file join $::root docs pexcheck.md] str]] $argv $usage]
     if {[llength [dict get $o args]] > 1} { fail 2 "datasheet: one OUT at most, got '[dict get $o args]'\nusage: $usage" }
     if {[llength [dict get $o args]]} { dict set o out [lindex [dict get $o args] 0] }
     if {[dict get $o figures] eq ""} { dict set o figures "[file rootname [dict get $o out]]-figures.md" }
-    # no results folder: every row is NOT MEASURED (and the exit status 1)
+    set rec [dict get $o from-figures]
+    if {$rec ne "" && ![file readable $rec]} { fail 2 "datasheet: -from-figures $rec is not a readable file\nusage: $usage" }
+    # no results folder: every row is NOT MEASURED (and the exit status 1);
+    # from a record, only ALARM's DC figures are read from it
     if {![file isdirectory [dict get $o results]]} {
-        puts stderr "datasheet: -results [dict get $o results] is not a folder: nothing is measured"
+        puts stderr "datasheet: -results [dict get $o results] is not a folder: [expr {$rec eq "" ? "nothing is measured" : "no alarm_dc.txt"}]"
     }
     return $o
 }
 
-# The datasheet's text. ctx: spec order figs judged typs top dc resdir figfile.
+# The header's sources: the figures' run, and, from a record, the files
+# ALARM's DC figures come from (another run: their own date).
+proc ds::sources {o run dc} {
+    set gen [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    if {[dict get $o from-figures] eq ""} {
+        return "Generated by `tclsh flow/datasheet.tcl` on $gen from [dict get $run src] (run of [dict get $run date], [dict get $run how])"
+    }
+    set s "Generated by `tclsh flow/datasheet.tcl -from-figures [shown [dict get $o from-figures]]` on $gen from [dict get $run src]: "
+    append s "the figures of the run of [dict get $run date] ([dict get $run how]), as recorded to 4 significant digits; "
+    set fs [lmap n {alarm_dc.txt alarm_dc_post.txt} { set f [file join [dict get $o results] $n]; if {![file readable $f]} continue; set f }]
+    if {![llength $fs]} { return "${s}ALARM's DC figures: no alarm_dc.txt in [shown [dict get $o results]]/;" }
+    set d [clock format [tcl::mathfunc::max {*}[lmap f $fs {file mtime $f}]] -format %Y-%m-%d -gmt 1]
+    return "${s}ALARM's DC figures (bench alarm_dc, its own run) from [join [lmap f $fs {shown $f}] { and }] of $d;"
+}
+
+# The datasheet's text. ctx: spec order figs judged ex top dc src figfile pc.
 proc ds::document {ctx} {
     dict with ctx {}
     set p [dict get $top params]
     set d "# curmon: supply-current monitor and latch-up sentinel (datasheet), irradcell $irc::version\n\n"
-    append d "Generated by `tclsh flow/datasheet.tcl` from the results in [file tail [file dirname $resdir]]/[file tail $resdir]/ "
-    append d "([clock format [clock seconds] -format %Y-%m-%d -gmt 1]) and the design's description (tcl/irradcell/block.tcl); "
+    append d "$src and the design's description (tcl/irradcell/block.tcl); "
     append d "every figure is a simulation result or a design parameter. SKY130 (sky130_fd_pr).\n\n"
-    append d "[summary $spec $judged $typs $p $figs]\n\n[counts $judged]\n\n"
+    append d "[summary $spec $ex $p]\n\n[counts $judged]\n\n"
     append d "## Characteristics (min / typ / max over every measured condition)\n\n"
-    append d "typ: the tt 27 C figure (1.20 V where measured) of the stage that decides. Every figure: \[$figfile\]($figfile).\n\n"
-    append d [char_table $spec $order $figs $typs]
+    append d "min and max: the extremes over every figure of the row, schematic and post-layout, short, full and Monte Carlo forms, "
+    append d "each with its condition and stage. typ: the worst tt 27 C 1.20 V figure over those; a row with none at 1.20 V "
+    append d "quotes its worst tt 27 C figure at the supply named beside it. min <= typ <= max is checked before the sheet is written. "
+    append d "Every figure: \[$figfile\]($figfile).\n\n"
+    append d [char_table $spec $order $figs $ex]
     append d "\n## Specification and verdicts\n\n"
     append d "Brief's limit beside ours. Verdict (spec::verdict): FAIL outside the limit at any stage; SHORT inside it by less than the margin rule needs; "
     append d "judged at the worst post-layout figure where there is one, else the worst pre-layout one. Margin: to our limit at that figure (positive = inside).\n\n"
@@ -599,7 +830,7 @@ proc ds::document {ctx} {
     append d [absmax $spec [irc::curmon_flat] [lmap x [dict get $top pins] {lindex $x 0}]]
     append d "\n## ALARM output\n\n[alarm_section $top $dc]"
     append d "\n## IREF missing\n\n[iref_section $top $dc]"
-    append d [pex_section]
+    append d [pex_section $spec $figs $pc]
     append d "\n## Plots and pictures\n\n[plots]"
     append d "## More\n\n[docs_links]"
     return $d
@@ -609,23 +840,28 @@ proc ds::main {argv} {
     variable bad
     set o [options $argv]
     set resdir [dict get $o results]
+    set rec [dict get $o from-figures]
     lassign [spec::load_all [file join $::root spec]] spec order errs
-    lassign [figures $resdir $spec] figs ferrs
+    lassign [expr {$rec eq "" ? [figures $resdir $spec] : [figures_record $rec $spec]}] figs ferrs
     foreach e [concat $errs $ferrs] { puts stderr "ERROR: $e" }
-    if {[llength $errs] || [llength $ferrs]} { fail 1 "datasheet: unreadable spec or results (above); nothing written" }
+    if {[llength $errs] || [llength $ferrs]} { fail 1 "datasheet: unreadable spec or figures (above); nothing written" }
+    set run [run_of $o]
     lassign [irc::curmon_circuit] top
     set dc [alarm_dc $resdir]
     if {![llength $dc]} { lappend bad "alarm_dc.txt" }
-    set judged [dict create]; set typs [dict create]
+    set judged [dict create]; set ex [dict create]
     foreach id $order {
         set items [expr {[dict exists $figs $id] ? [dict get $figs $id] : {}}]
         dict set judged $id [judge $spec $id $items]
-        dict set typs $id [typical $spec $id $items [dict get $judged $id stage]]
+        dict set ex $id [extremes $spec $id $items]
     }
-    set figfile [file tail [dict get $o figures]]
-    write_atomic [dict get $o out] [document [dict create spec $spec order $order figs $figs judged $judged \
-        typs $typs top $top dc $dc resdir $resdir figfile $figfile]]
-    write_atomic [dict get $o figures] [figures_md $spec $order $figs]
+    set dis [disorder $order $ex]
+    foreach e $dis { puts stderr "ERROR: $e" }
+    if {[llength $dis]} { fail 1 "datasheet: min <= typ <= max does not hold (above); nothing written" }
+    set cmd [expr {$rec eq "" ? "tclsh flow/datasheet.tcl" : "tclsh flow/datasheet.tcl -from-figures [shown $rec]"}]
+    set sheet [document [dict create spec $spec order $order figs $figs judged $judged ex $ex top $top dc $dc \
+        src [sources $o $run $dc] figfile [file tail [dict get $o figures]] pc [dict get $o pexcheck]]]
+    write_atomic [list [dict get $o out] $sheet [dict get $o figures] [figures_md $spec $order $figs $run $cmd]]
     puts "wrote [dict get $o out] and [dict get $o figures]"
     return [console $spec $order $judged]
 }
