@@ -1,0 +1,356 @@
+# What make xcheck holds to what (xcheck/xcheck.tcl reads this file): the
+# committed figures, where they are read, the independent run and key that
+# re-measures each, and the tolerance, with the reason for each tolerance.
+# Agreement: |independent - committed| <= max(abs, rel x |committed|).
+
+namespace eval xck {
+    # Conditions: typical and the two extremes of the short form; a figure
+    # whose worst sits elsewhere is also measured there (see figs below).
+    variable tt tt_27C_1.20V
+    variable ss ss_-40C_1.08V
+    variable ff ff_125C_1.32V
+
+    # Tolerances, family -> {rel R abs A why}. Each is far inside a factor
+    # of 2 and inside the gap that a swapped rise/fall (5x), a swapped sense
+    # (the sign) or min written for max opens on these figures.
+    variable tol {
+        cap      {rel 0.03 abs 0.002 why "pin capacitance by AC injection at 1 MHz: same operating point, same quantity"}
+        leak     {rel 0.02 abs 0     why "a DC operating point; the views were made on the schematic without nrd/nrs"}
+        volt     {rel 0.01 abs 0.001 why "supply pins at the 1 mA operating point (VDD_OUT is VDD_IN less the pass drop, ~4 mV)"}
+        edge     {rel 0.05 abs 0.1   why "20..80 % transition on a 0.2 ns step: the step cap and the nrd/nrs of xschem's netlist"}
+        edly     {rel 0.03 abs 0.5   why "step-to-50 % delay, resolution of the transient"}
+        trip     {rel 0.02 abs 0     why "the load current where ALARM crosses VDD/2; CACE on xschem's netlist agreed within 0.5 %"}
+        delay    {rel 0.03 abs 0     why "step-to-50 % delay; CACE agreed within 1 %"}
+        drop     {rel 0.02 abs 3     why "xschem's netlist carries nrd = nrs = 0.29/W on the pass device: +2.3..2.4 mV measured (docs/cace.md); post-layout: same netlist, 2 %"}
+        iq       {rel 0.02 abs 0     why "a DC operating point"}
+        deglitch {rel 0.05 abs 0.5   why "bisection resolution 0.3 ns and the step cap"}
+        startup  {rel 0.10 abs 0.02  why "a settling time into a 1 % band: the last node's slow tail moves it"}
+        set      {rel 0.05 abs 0.5   why "peak of a 600 ns transient after a 10/50 ps strike (%VDD)"}
+        qcrit    {rel 0.03 abs 2     why "bisection to 1 fC on both sides"}
+    }
+    # spec row -> {deck key family}
+    variable rowdeck {
+        trip_threshold {trip trip trip}
+        trip_delay     {delay delay delay}
+        pass_drop      {drop drop drop}
+        iq             {iq iq iq}
+        deglitch       {deglitch deglitch deglitch}
+        startup_time   {startup startup startup}
+        set_immunity   {set set set}
+        qcrit_10mA     {qcrit qcrit qcrit}
+        qcrit_trip97   {qcrit qcrit qcrit}
+    }
+}
+
+proc xck::tol {family} {
+    variable tol
+    return [dict get $tol $family]
+}
+
+# ---------------------------------------------------------------- Liberty
+# One Liberty view as a dict: corner T V cin_iref cout_alarm leak maxcap
+# maxtran vmap(VDD_IN VDD_OUT VSS) loads {C_L ...} table {k -> {rise fall drise dfall}}.
+proc xck::lib_read {f} {
+    set t [read_text $f]
+    set d [dict create file [file tail $f]]
+    if {![regexp {library \(curmon_(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)\)} $t -> c neg T vi vf]} { error "xcheck: $f: no library (curmon_CORNER_TTTC_VvVV)" }
+    dict set d corner $c
+    dict set d T [expr {($neg eq "n" ? -1 : 1) * [scan $T %d]}]
+    dict set d V "$vi.$vf"
+    foreach {k re} {
+        cin_iref   {pin \(IREF\) \{[^\}]*?capacitance : (\S+) ;}
+        cout_alarm {pin \(ALARM\) \{[^\}]*?\n\s+capacitance : (\S+) ;}
+        leak       {cell_leakage_power : (\S+) ;}
+        maxcap     {max_capacitance : (\S+) ;}
+        maxtran    {max_transition : (\S+) ;}
+    } {
+        dict set d $k [expr {[regexp $re $t -> v] ? $v : ""}]
+    }
+    foreach p {VDD_IN VDD_OUT VSS} {
+        dict set d vmap_$p [expr {[regexp "voltage_map \\($p, (\\S+)\\)" $t -> v] ? $v : ""}]
+    }
+    # the drive table of the header comment: C_L (pF) rise fall step->rise release->fall
+    set loads {}; set k 0
+    foreach line [split $t \n] {
+        if {[regexp {^\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s*$} $line -> cl r f dr df]} {
+            lappend loads $cl
+            dict set d table $k [dict create rise $r fall $f drise $dr dfall $df]
+            incr k
+        }
+    }
+    dict set d loads $loads
+    return $d
+}
+
+proc xck::lib_cond {l} { return [format "%s_%sC_%.2fV" [dict get $l corner] [dict get $l T] [dict get $l V]] }
+
+# The checks of one view.
+proc xck::lib_checks {f} {
+    set l [lib_read $f]
+    set n [dict get $l file]
+    set cond [lib_cond $l]
+    set out {}
+    set pins [xc::run lib_pins pre $cond]
+    foreach {what k key fam} {
+        "IREF capacitance (pF)" cin_iref cin_iref cap
+        "ALARM capacitance (pF)" cout_alarm cout_alarm cap
+        "cell_leakage_power (nW)" leak leak_nw leak
+    } {
+        lappend out [list "$n $what" "$n at $cond" [dict get $l $k] $pins $key [tol $fam]]
+    }
+    foreach {p key} {VDD_IN v_vdd_in VDD_OUT v_vdd_out VSS v_vss} {
+        lappend out [list "$n voltage_map $p (V)" "$n at $cond" [dict get $l vmap_$p] $pins $key [tol volt]]
+    }
+    # ALARM's drive, at the loads the view lists (F)
+    set loads [dict get $l loads]
+    if {[llength $loads] != 4} {
+        lappend out [list "$n drive table (4 loads)" "$n header" "[llength $loads] loads" "" "" [tol edge]]
+        return $out
+    }
+    set params {}
+    foreach cl $loads i {0 1 2 3} { lappend params CL$i [format %g [expr {max($cl, 1e-6) * 1e-12}]] }
+    set drive [xc::run lib_drive pre $cond $params]
+    set slow 0
+    foreach cl $loads i {0 1 2 3} {
+        foreach {col key fam} {rise rise edge fall fall edge drise drise edly dfall dfall edly} {
+            lappend out [list "$n ALARM $col at C_L $cl pF (ns)" "$n header table" [dict get $l table $i $col] $drive ${key}_$i [tol $fam]]
+        }
+    }
+    # max_transition: the slowest edge measured, at the largest load
+    lappend out [list "$n max_transition (ns)" "$n at $cond" [dict get $l maxtran] $drive slowest [tol edge]]
+    # max_capacitance: the largest load of the table, at which the slowest edge is measured
+    lappend out [list "$n max_capacitance (pF)" "$n at $cond" [dict get $l maxcap] "=[lindex $loads end]" "" [tol cap]]
+    return $out
+}
+
+# ---------------------------------------------------------------- figures
+# docs/curmon-figures.md -> dict row -> {cond stage} -> value
+proc xck::figures {f} {
+    set d [dict create]
+    foreach line [split [read_text $f] \n] {
+        set c [lmap x [split [string trim $line |] |] {string trim $x}]
+        if {[llength $c] < 5 || ![string is double -strict [lindex $c 4]]} continue
+        lassign $c row cond stage - val
+        dict set d $row [list $cond $stage] $val
+    }
+    return $d
+}
+
+proc xck::fig {figs row cond stage} {
+    if {[dict exists $figs $row [list $cond $stage]]} { return [dict get $figs $row [list $cond $stage]] }
+    return ""
+}
+
+# The drain group a figure's condition names (..._ALARM_p) -> {net pol}
+proc xck::drain {cond} {
+    if {![regexp {_([A-Za-z0-9_]+?)_([np])$} [regsub {^[a-z]+_-?\d+C_[\d.]+V(_load\d+)?} $cond ""] -> net pol]} {
+        if {![regexp {^_?([A-Za-z0-9_]+)_([np])$} [regsub {^[a-z]+_-?\d+C_[\d.]+V(_load\d+)?} $cond ""] -> net pol]} { error "xcheck: no drain in '$cond'" }
+    }
+    return [list $net $pol]
+}
+
+# The ngspice node of a struck net as the figures name it: curmon's pins by
+# the decks' nets (Xdut vin vout 0 iref alarm curmon), the rest inside Xdut.
+proc xck::node {net} {
+    set pins {ALARM alarm IREF iref VOUT vout VIN vin}
+    if {[dict exists $pins $net]} { return [dict get $pins $net] }
+    return xdut.[string tolower $net]
+}
+
+# The worst drain of ROW at CONDITION and STAGE in the record: {cond value}
+# (largest excursion for set_immunity, smallest charge for qcrit).
+proc xck::worst_drain {figs row prefix stage} {
+    set best ""; set bv ""
+    dict for {cs v} [dict get $figs $row] {
+        lassign $cs c s
+        if {$s ne $stage || ![string match ${prefix}_* $c]} continue
+        set worse [expr {$row eq "set_immunity" ? $bv eq "" || $v > $bv : $bv eq "" || $v < $bv}]
+        if {$worse} { set best $c; set bv $v }
+    }
+    return [list $best $bv]
+}
+
+# The figure checks: {row cond stage} for each spec row at typical and the
+# extremes, pre (the schematic) and post (the R+C layout).
+proc xck::fig_plan {figs stages} {
+    variable tt; variable ss; variable ff
+    set plan {}
+    foreach row {trip_threshold trip_delay iq deglitch} {
+        foreach c [list $tt $ss $ff] { lappend plan [list $row $c pre] }
+        foreach c [list $tt $ss] { lappend plan [list $row $c post] }
+    }
+    foreach c {tt_27C_1.08V ss_-40C_1.08V} { lappend plan [list pass_drop $c pre] [list pass_drop $c post] }
+    foreach c [list $tt $ss $ff] { lappend plan [list startup_time ${c}_fast pre] }
+    lappend plan [list startup_time ${tt}_fast post]
+    # SET: the worst drain at loads 0 and 97 % at the short form's
+    # conditions, and the full form's worst (ss 125 C 1.08 V, load 0)
+    foreach c {tt_27C_1.08V ss_-40C_1.08V ff_125C_1.32V} {
+        foreach ld {00 97} { lappend plan [list set_immunity [lindex [worst_drain $figs set_immunity ${c}_load$ld pre] 0] pre] }
+    }
+    lappend plan [list set_immunity [lindex [worst_drain $figs set_immunity ss_125C_1.08V_load00 pre] 0] pre]
+    lappend plan [list set_immunity [lindex [worst_drain $figs set_immunity tt_27C_1.08V_load97 post] 0] post]
+    # critical charge of the weakest drain
+    foreach row {qcrit_10mA qcrit_trip97} {
+        foreach c [list $tt $ss] { lappend plan [list $row [lindex [worst_drain $figs $row $c pre] 0] pre] }
+    }
+    lappend plan [list qcrit_trip97 [lindex [worst_drain $figs qcrit_trip97 fs_125C_1.32V pre] 0] pre]
+    lappend plan [list qcrit_10mA [lindex [worst_drain $figs qcrit_10mA $tt post] 0] post]
+    return [lmap p $plan { if {[lindex $p 2] ni $stages} continue; set p }]
+}
+
+# The run that re-measures figure ROW at COND on STAGE: {tag key}
+proc xck::fig_run {row cond stage} {
+    variable rowdeck
+    lassign [dict get $rowdeck $row] deck key
+    lassign [xc::cond $cond] c T v
+    set base [format "%s_%sC_%.2fV" $c $T $v]
+    set params {}
+    switch -- $row {
+        set_immunity {
+            regexp {_load(\d+)_} $cond -> ld
+            lassign [drain $cond] net pol
+            set params [list FRAC [format %.2f [expr {[scan $ld %d] / 100.0}]] NODE [node $net] POL $pol]
+        }
+        qcrit_10mA - qcrit_trip97 {
+            lassign [drain $cond] net pol
+            set params [list LOAD [expr {$row eq "qcrit_10mA" ? "10mA" : "trip97"}] NODE [node $net] POL $pol]
+        }
+    }
+    return [list [xc::run $deck $stage $base $params] $key]
+}
+
+# ---------------------------------------------------------------- all
+proc xck::checks {o stages} {
+    variable rowdeck
+    set out {}
+    if {"pre" in $stages} {
+        foreach v {curmon.lib curmon_ss.lib curmon_ff.lib} {
+            set f [file join [dict get $o lib] $v]
+            if {![file exists $f]} { lappend out [list "$v" "[dict get $o lib]" "" "" "" [tol cap]]; continue }
+            lappend out {*}[lib_checks $f]
+        }
+    }
+    variable measured_rows [dict create]
+    set figs [figures [dict get $o figures]]
+    foreach p [fig_plan $figs $stages] {
+        lassign $p row cond stage
+        lassign [fig_run $row $cond $stage] tag key
+        dict lappend measured_rows $row [list $cond $stage $tag $key]
+        set fam [lindex [dict get $rowdeck $row] 2]
+        lappend out [list "$row $cond $stage" "[file tail [dict get $o figures]]" [fig $figs $row $cond $stage] $tag $key [tol $fam]]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- datasheet
+# The first number of a table cell and what its parentheses say.
+proc xck::cellval {cell} {
+    if {![regexp {^\s*(-?[0-9.]+(?:e[-+]?\d+)?)} $cell -> v]} { return [list "" ""] }
+    set why ""; regexp {\(([^)]*)\)} $cell -> why
+    return [list $v $why]
+}
+
+# Rows of the markdown table after heading HEAD: id -> list of cells.
+proc xck::md_rows {txt head} {
+    set i [string first "\n## $head" $txt]
+    if {$i < 0} { return {} }
+    set d [dict create]; set in 0; set hdr 1
+    foreach l [split [string range $txt $i end] \n] {
+        if {[string match |* $l]} {
+            set in 1
+            if {[string match |---* $l]} continue
+            set c [lmap x [split [string trim $l |] |] {string trim $x}]
+            if {$hdr} { set hdr 0; continue }
+            dict set d [lindex $c 0] $c
+        } elseif {$in} break
+    }
+    return $d
+}
+
+# The stage of the committed figure V of ROW at COND: the record's stage
+# holding that value ("" when neither does).
+proc xck::stage_of {figs row cond v} {
+    foreach st {post pre} {
+        set f [fig $figs $row $cond $st]
+        if {$f ne "" && abs($f - $v) <= 1e-9 + 1e-3 * abs($v)} { return $st }
+    }
+    return ""
+}
+
+# The datasheet's min, typ, max and worst columns against the independent
+# figures of each row: min <= typ <= max; every independent figure inside
+# [min, max] (with the row's tolerance); the typical figure equal to the
+# independent one at its condition and stage; the quoted worst of each
+# stage no kinder than any independent figure of that stage.
+proc xck::sheet_rows {o stages} {
+    variable measured_rows; variable rowdeck
+    set txt [read_text [dict get $o sheet]]
+    set sh [file tail [dict get $o sheet]]
+    set figs [figures [dict get $o figures]]
+    lassign [spec::load_all [file join $::root spec]] spec
+    set chars [md_rows $txt "Characteristics"]
+    set specs [md_rows $txt "Specification and verdicts"]
+    set out {}
+    foreach row [dict keys $rowdeck] {
+        if {![dict exists $measured_rows $row]} continue
+        set t [tol [lindex [dict get $rowdeck $row] 2]]
+        set xs {}
+        foreach m [dict get $measured_rows $row] {
+            lassign $m cond stage tag key
+            set x [xc::got $tag $key]
+            if {$x ne ""} { lappend xs [list $cond $stage $x] }
+        }
+        if {![dict exists $chars $row]} { lappend out [list "$sh $row characteristics" $sh "missing" - - - "NO FIGURE"]; continue }
+        set c [dict get $chars $row]
+        lassign [cellval [lindex $c 4]] mn; lassign [cellval [lindex $c 5]] ty tyw; lassign [cellval [lindex $c 6]] mx
+        if {$mn eq "" || $mx eq ""} { lappend out [list "$sh $row min, max" $sh "[lindex $c 4] / [lindex $c 6]" - - - "NO FIGURE"]; continue }
+        set ordered [expr {$mn <= $mx && ($ty eq "" || ($mn <= $ty && $ty <= $mx))}]
+        lappend out [list "$sh $row min <= typ <= max" "$sh Characteristics" "$mn / [expr {$ty eq "" ? "-" : $ty}] / $mx" "-" - - [expr {$ordered ? "agree" : "DISAGREE"}]]
+        # every independent figure inside [min, max]
+        set vals [lmap x $xs {lindex $x 2}]
+        if {[llength $vals]} {
+            set lo [tcl::mathfunc::min {*}$vals]; set hi [tcl::mathfunc::max {*}$vals]
+            set ok [expr {$lo >= $mn - [lindex [xc::within $mn $mn $t] 2] && $hi <= $mx + [lindex [xc::within $mx $mx $t] 2]}]
+            lappend out [list "$sh $row independent figures inside min..max" "$sh Characteristics" "$mn .. $mx" "$lo .. $hi ([llength $vals])" - - [expr {$ok ? "agree" : "DISAGREE"}]]
+        }
+        # the typical figure at its condition and stage
+        if {$ty ne ""} {
+            set tc [lindex [split [string map {" " _} $tyw] _] 0]
+            regexp {^([a-z]+_-?\d+C_[\d.]+V(?:_[A-Za-z0-9_]+)?)} [string map {" " _} $tyw] -> tc
+            set st [stage_of $figs $row $tc $ty]
+            set hit [lsearch -inline -index 0 [lmap x $xs { if {[lindex $x 1] ne $st} continue; set x }] $tc]
+            if {$hit ne ""} { lappend out [row_of "$sh $row typ ($tc $st)" "$sh Characteristics" $ty [lindex $hit 2] $t] }
+        }
+        # the worst of each stage (Specification and verdicts: pre, post)
+        if {![dict exists $specs $row]} continue
+        set kind [dict get $spec $row kind]
+        foreach st {pre post} col {4 5} {
+            lassign [cellval [lindex [dict get $specs $row] $col]] w wc
+            if {$w eq ""} continue
+            set sx [lmap x $xs { if {[lindex $x 1] ne $st} continue; lindex $x 2 }]
+            if {![llength $sx] || $kind eq "window"} continue
+            set lim [lindex [xc::within $w $w $t] 2]
+            if {$kind eq "max"} { set ex [tcl::mathfunc::max {*}$sx]; set ok [expr {$ex <= $w + $lim}] } else { set ex [tcl::mathfunc::min {*}$sx]; set ok [expr {$ex >= $w - $lim}] }
+            lappend out [list "$sh $row $st-layout worst no kinder than the independent figures" "$sh Specification" $w $ex - [format %.4g $lim] [expr {$ok ? "agree" : "DISAGREE"}]]
+        }
+    }
+    return $out
+}
+
+proc xck::row_of {name src c x t} { return [xc::row $name $src $c $x $t] }
+
+proc xck::doc {rows stages} {
+    variable tol
+    set t "# Every reported figure of curmon against an independent simulation\n\n"
+    append t "Written by `make xcheck DOC=1` (xcheck/xcheck.tcl) on [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d}]. "
+    append t "The independent decks (xcheck/decks/*.sp) are written for this check alone: they share with the benches and the generators only the device under test "
+    append t "(pre-layout: xschem's netlist of cells/curmon.sch; post-layout: the reduced R+C netlist of the benches) and the kit's models. "
+    append t "Agreement: |independent - committed| <= max(abs, rel x |committed|), per family:\n\n"
+    append t "| family | rel | abs | why |\n|---|---:|---:|---|\n"
+    dict for {f v} $tol { append t "| $f | [dict get $v rel] | [dict get $v abs] | [dict get $v why] |\n" }
+    append t "\n[xc::report $rows]"
+    set f [file join $::root docs xcheck.md]
+    set fh [open $f.tmp w]; puts -nonewline $fh $t; close $fh
+    file rename -force $f.tmp $f
+    puts "wrote $f"
+}

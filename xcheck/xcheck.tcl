@@ -1,0 +1,218 @@
+# make xcheck: every figure the project reports about curmon, measured again by
+# decks written for this check alone (xcheck/decks/*.sp, plain ngspice decks by
+# hand), and held to the committed figure within a stated tolerance:
+#   cells/curmon.lib, curmon_ss.lib, curmon_ff.lib  every Liberty entry type
+#   docs/curmon-figures.md                          the figures of each row at
+#                                                   typical and the extremes
+#   docs/curmon.md                                  the datasheet's min/typ/max,
+#                                                   typical and worst columns
+# The decks share with the benches only the device under test and the kit's
+# models: the schematic is netlisted here by xschem from cells/curmon.sch
+# (the kit symbols' junction and diffusion expressions; the benches simulate
+# the package's own SPICE view with junctions added by bench/curmon_lib.tcl),
+# the layout is the reduced R+C netlist the post-layout benches simulate
+# (lib/tools.tcl pex_netlist). No bench or generator code builds a deck here:
+# the runner only puts the kit's .lib line and the DUT in front of each deck
+# and fills its @KEY@ placeholders.
+#
+#   tclsh xcheck/xcheck.tcl ?-measure 1|0? ?-stage pre|post|both? ?-lib DIR?
+#       ?-figures FILE? ?-sheet FILE? ?-doc 1?
+# -measure 0 compares with the figures of the last measuring run
+# (build/xcheck/measured.tsv) instead of simulating: the planted-fault test
+# (tests/t_xcheck.tcl) holds generators' planted outputs to them. -doc 1
+# writes docs/xcheck.md. Exit 1 when any check disagrees or lacks a figure.
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+if {[info exists ::env(IRC_ROOT)] && $::env(IRC_ROOT) ne ""} { set ::root [file normalize $::env(IRC_ROOT)] }
+source [file join $::root lib flowlib.tcl]
+source [file join $::root xcheck checks.tcl]
+
+namespace eval xc {
+    # the runs of this measurement: tag -> {deck stage cond params}
+    variable runs [dict create]
+    # the independent figures: tag -> dict key -> value
+    variable meas [dict create]
+}
+
+# ---------------------------------------------------------------- conditions
+# A condition tag tt_27C_1.20V -> {corner T V}.
+proc xc::cond {tag} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(-?\d+)C_(\d+\.\d+)V} $tag -> c T v]} { error "xcheck: condition '$tag' is not CORNER_TC_VV" }
+    return [list $c $T $v]
+}
+
+# The run of a deck at a stage and condition with its own placeholders;
+# returns its tag (one run however many checks read it).
+proc xc::run {deck stage cond {params {}}} {
+    variable runs
+    set tag [join [list $deck $stage $cond {*}[lmap {k v} $params {string map {. p - m} $v}]] _]
+    dict set runs $tag [list $deck $stage $cond $params]
+    return $tag
+}
+
+# ---------------------------------------------------------------- DUTs
+# The schematic as xschem netlists it for simulation (not the LVS form).
+proc xc::dut_pre {} {
+    set d [bdir xcheck dut]
+    set out [file join $d curmon.sch.spice]
+    file delete -force $out
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    set tcl "set lvs_netlist 0; set top_is_subckt 1; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :[file join $::root cells]"
+    catch {exec xschem -n -s -q -x -r --rcfile $rc --tcl $tcl -o $d -N [file tail $out] [file join $::root cells curmon.sch] >& [file join $d xschem.log]}
+    if {![file exists $out]} { fail 2 "xcheck: xschem wrote no netlist of cells/curmon.sch (see [file join $d xschem.log])" }
+    set t [read_text $out]
+    if {![regexp -line {^\.subckt curmon VDD_IN VDD_OUT VSS IREF ALARM\s*$} $t]} { fail 2 "xcheck: $out has no .subckt curmon VDD_IN VDD_OUT VSS IREF ALARM" }
+    return $out
+}
+
+proc xc::dut_post {} {
+    set f [pex_netlist curmon reduced]
+    if {![regexp -line -nocase {^\.subckt curmon\M} [read_text $f]]} { fail 2 "xcheck: $f defines no subckt curmon" }
+    return $f
+}
+
+# ---------------------------------------------------------------- decks
+proc xc::deck_text {deck stage cond params dut} {
+    lassign [cond $cond] c T v
+    set f [file join $::root xcheck decks $deck.sp]
+    if {![file exists $f]} { error "xcheck: no deck $f" }
+    set body [read_text $f]
+    set map [list @VDD@ $v @TEMP@ $T @CORNER@ $c @STAGE@ $stage @IREF@ [dict get [irc::curmon_params] ipin]]
+    foreach {k val} $params { lappend map @$k@ $val }
+    set body [string map $map $body]
+    if {[regexp {@[A-Z0-9_]+@} $body left]} { error "xcheck: deck $deck has placeholder $left that run $cond $params does not give" }
+    set h "* xcheck $deck $cond $stage\n.lib \"[spice::modellib]\" $c\n.include \"$dut\"\n"
+    # the post-layout benches' solver (flow/pex_params.tcl: KLU on the R+C netlist)
+    if {$stage eq "post"} { append h ".options klu\n" }
+    return "$h$body"
+}
+
+# "XC key value" lines of a log -> dict (nan and unparsable values are left out).
+proc xc::parse {log} {
+    set d [dict create]
+    foreach line [split $log \n] {
+        set line [string trim $line "\x00 \t\r"]
+        if {[regexp {^XC\s+(\S+)\s+(\S+)$} $line -> k v] && [string is double -strict $v] && $v == $v} { dict set d $k $v }
+    }
+    return $d
+}
+
+# One line per finished deck: the progress of a measuring run.
+proc xc::progress {name rc sec args} {
+    incr ::xc_done
+    puts [format "  xcheck %3d/%d %-48s %6.1f s%s" $::xc_done $::xc_n $name $sec [expr {$rc ? "  exit $rc" : ""}]]
+    flush stdout
+}
+
+proc xc::measure {stages} {
+    variable runs; variable meas
+    set duts [dict create]
+    foreach s $stages { dict set duts $s [expr {$s eq "pre" ? [dut_pre] : [dut_post]}] }
+    set decks [dict create]
+    dict for {tag r} $runs {
+        lassign $r deck stage cond params
+        if {$stage ni $stages} continue
+        dict set decks $tag [deck_text $deck $stage $cond $params [dict get $duts $stage]]
+    }
+    set dir [bdir xcheck run]
+    set ::xc_n [dict size $decks]; set ::xc_done 0; set t0 [clock seconds]
+    set res [spice::jobs $decks [dict create dir $dir each 1 check 0 onDone xc::progress]]
+    set out [open [file join [bdir xcheck] measured.tsv.tmp] w]
+    puts $out "# xcheck measured [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]: run | key | value"
+    dict for {tag r} $res {
+        set line [spice::error_line [dict get $r log]]
+        if {$line ne ""} { puts "  xcheck $tag: ngspice: $line" }
+        dict for {k v} [parse [dict get $r log]] {
+            dict set meas $tag $k $v
+            puts $out "$tag\t$k\t$v"
+        }
+    }
+    close $out
+    file rename -force [file join [bdir xcheck] measured.tsv.tmp] [file join [bdir xcheck] measured.tsv]
+    puts "  xcheck: $::xc_n decks in [expr {[clock seconds] - $t0}] s"
+}
+
+proc xc::load_measured {} {
+    variable meas
+    set f [file join [build_root] xcheck measured.tsv]
+    if {![file exists $f]} { fail 2 "xcheck -measure 0: no $f (run make xcheck first)" }
+    foreach line [split [read_text $f] \n] {
+        if {$line eq "" || [string match #* $line]} continue
+        lassign [split $line \t] tag k v
+        dict set meas $tag $k $v
+    }
+}
+
+# The independent figure of run TAG, key K ("" when missing).
+# Key "slowest": the slowest edge (rise_* and fall_*) the run measured.
+proc xc::got {tag k} {
+    variable meas
+    if {$k eq "slowest" && [dict exists $meas $tag]} {
+        set e [dict values [dict filter [dict get $meas $tag] script {key v} { regexp {^(rise|fall)_\d+$} $key }]]
+        return [expr {[llength $e] ? [tcl::mathfunc::max {*}$e] : ""}]
+    }
+    if {[dict exists $meas $tag $k]} { return [dict get $meas $tag $k] }
+    return ""
+}
+
+# ---------------------------------------------------------------- compare
+# Is independent figure X within tolerance TOL {rel R abs A} of committed C?
+# Agreement: |x - c| <= max(A, R |c|). {ok diff limit}
+proc xc::within {c x tol} {
+    set lim [expr {max([dict get $tol abs], [dict get $tol rel] * abs($c))}]
+    set d [expr {$x - $c}]
+    return [list [expr {abs($d) <= $lim}] $d $lim]
+}
+
+# One result row: {check committed-source committed independent diff limit verdict}
+proc xc::row {name src c x tol} {
+    if {$c eq ""} { return [list $name $src "missing" [expr {$x eq "" ? "missing" : $x}] - - "NO FIGURE"] }
+    if {$x eq ""} { return [list $name $src $c "missing" - - "NOT MEASURED"] }
+    lassign [within $c $x $tol] ok d lim
+    return [list $name $src $c $x [format %.4g $d] [format %.4g $lim] [expr {$ok ? "agree" : "DISAGREE"}]]
+}
+
+proc xc::report {rows} {
+    set t "| check | committed in | committed | independent | difference | tolerance | verdict |\n|---|---|---:|---:|---:|---:|---|\n"
+    foreach r $rows { append t "| [join $r { | }] |\n" }
+    return $t
+}
+
+proc xc::main {argv} {
+    set o [cli::parse xcheck [list \
+        {-measure 1 {enum {0 1}} "1: simulate the decks; 0: compare with build/xcheck/measured.tsv"} \
+        {-stage both {enum {pre post both}} "the netlists to simulate: schematic, R+C layout or both"} \
+        [list -lib [file join $::root cells] str "folder of the Liberty views"] \
+        [list -figures [file join $::root docs curmon-figures.md] str "the record of every figure"] \
+        [list -sheet [file join $::root docs curmon.md] str "the datasheet"] \
+        {-doc 0 {enum {0 1}} "1: write docs/xcheck.md"}] $argv \
+        "tclsh xcheck/xcheck.tcl ?-measure 1|0? ?-stage pre|post|both? ?-lib DIR? ?-figures FILE? ?-sheet FILE? ?-doc 1?"]
+    if {[llength [dict get $o args]]} { fail 2 "xcheck: unknown argument '[lindex [dict get $o args] 0]'" }
+    foreach k {lib figures sheet} {
+        if {![file exists [dict get $o $k]]} { fail 2 "xcheck: -$k [dict get $o $k] does not exist" }
+    }
+    set stages [expr {[dict get $o stage] eq "both" ? {pre post} : [list [dict get $o stage]]}]
+    set checks [xck::checks $o $stages]
+    if {[dict get $o measure]} {
+        check_env {xschem ngspice}
+        measure $stages
+    } else {
+        load_measured
+    }
+    set rows {}
+    foreach ch $checks {
+        lassign $ch name src c tag k tol
+        set x [expr {$tag eq "" ? "" : [got $tag $k]}]
+        if {[string match "=*" $tag]} { set x [string range $tag 1 end] }
+        lappend rows [row $name $src $c $x $tol]
+    }
+    lappend rows {*}[xck::sheet_rows $o $stages]
+    set bad [lmap r $rows { if {[lindex $r end] eq "agree"} continue; set r }]
+    set rep [report $rows]
+    set fh [open [file join [bdir xcheck] report.md] w]; puts -nonewline $fh $rep; close $fh
+    foreach r $bad { puts "  xcheck [lindex $r end]: [lindex $r 0] ([lindex $r 1]): committed [lindex $r 2], independent [lindex $r 3], difference [lindex $r 4], tolerance [lindex $r 5]" }
+    if {[dict get $o doc]} { xck::doc $rows $stages }
+    puts "xcheck: [expr {[llength $rows] - [llength $bad]}] of [llength $rows] figures agree ([join $stages { and }]); table in [file join [build_root] xcheck report.md]"
+    exit [expr {[llength $bad] ? 1 : 0}]
+}
+
+if {[info script] eq $::argv0} { xc::main $argv }

@@ -196,27 +196,25 @@ Simulator settings of the post-layout benches (reduced netlist; the full one's i
 | `set_nchunk` | 8 (8) |
 | `deglitch_nbis` | 10 (7) |
 
-The reduced netlist held against the full R+C netlist (docs/pexcheck.md, `make pexcheck`; tolerances trip 0.1 mA, drop 0.5 mV, delay 2 %). **This table is from another netlist or run than this sheet's figures:** its reduced netlist curmon.red.spice (912 R, 376 C, 780 MOS), of 2026-12-16 (its header gives no date; date of docs/pexcheck.md's last commit, 23cdcd1); its figures differ from this sheet's post-layout ones at the same conditions beyond those tolerances, or this sheet has none there (below). Its table, as docs/pexcheck.md has it:
+The reduced netlist held against the full R+C netlist (docs/pexcheck.md, `make pexcheck`; tolerances trip 0.1 mA, drop 0.5 mV, delay 2 %). Same netlist as this sheet's post-layout figures (agreement shown: its reduced-netlist figures beside this sheet's at the same conditions, within those tolerances):
 
 | figure | condition | full R+C | reduced | difference | tolerance | verdict | full s | reduced s |
 |---|---|---|---|---|---|---|---|---|
-| trip_threshold | tt_27C_1.20V | 19.0282 | 19.0282 | +0.0000 mA | 0.1 mA | PASS | 95.0 | 10.0 |
-| trip_threshold | ss_-40C_1.08V | 19.8433 | 19.8433 | +0.0000 mA | 0.1 mA | PASS | 94.3 | 9.7 |
-| pass_drop | tt_27C_1.08V | 48.9072 | 48.9061 | -0.0011 mV | 0.5 mV | PASS | 11.4 | 5.7 |
-| pass_drop | ss_-40C_1.08V | 56.2721 | 56.2707 | -0.0014 mV | 0.5 mV | PASS | 10.9 | 5.4 |
-| trip_delay | tt_27C_1.20V | 139.6810 | 139.6190 | -0.0444 % | 2 % | PASS | 100.6 | 9.7 |
-| trip_delay | ss_-40C_1.08V | 150.3890 | 150.3220 | -0.0446 % | 2 % | PASS | 99.1 | 9.8 |
-
-Against this sheet's post-layout figures:
+| trip_threshold | tt_27C_1.20V | 18.8405 | 18.8789 | +0.0384 mA | 0.1 mA | PASS | 73.1 | 16.5 |
+| trip_threshold | ss_-40C_1.08V | 19.7905 | 19.8160 | +0.0255 mA | 0.1 mA | PASS | 75.4 | 11.8 |
+| pass_drop | tt_27C_1.08V | 40.6899 | 40.6891 | -0.0008 mV | 0.5 mV | PASS | 9.7 | 4.6 |
+| pass_drop | ss_-40C_1.08V | 46.3576 | 46.3565 | -0.0011 mV | 0.5 mV | PASS | 21.4 | 6.8 |
+| trip_delay | tt_27C_1.20V | 130.9230 | 131.0110 | +0.0672 % | 2 % | PASS | 148.3 | 8.6 |
+| trip_delay | ss_-40C_1.08V | 132.0580 | 131.9920 | -0.0500 % | 2 % | PASS | 153.2 | 11.3 |
 
 | figure | condition | this sheet (post-layout) | pexcheck reduced | pexcheck - this sheet | tolerance | agrees |
 |---|---|---|---|---|---|---|
-| trip_threshold | tt_27C_1.20V | 18.88 | 19.0282 | +0.1482 mA | 0.1 mA | NO |
-| trip_threshold | ss_-40C_1.08V | 19.82 | 19.8433 | +0.0233 mA | 0.1 mA | yes |
-| pass_drop | tt_27C_1.08V | 40.69 | 48.9061 | +8.216 mV | 0.5 mV | NO |
-| pass_drop | ss_-40C_1.08V | 46.36 | 56.2707 | +9.911 mV | 0.5 mV | NO |
-| trip_delay | tt_27C_1.20V | 131 | 139.6190 | +6.579 % | 2 % | NO |
-| trip_delay | ss_-40C_1.08V | 132 | 150.3220 | +13.88 % | 2 % | NO |
+| trip_threshold | tt_27C_1.20V | 18.88 | 18.8789 | -0.0011 mA | 0.1 mA | yes |
+| trip_threshold | ss_-40C_1.08V | 19.82 | 19.8160 | -0.004 mA | 0.1 mA | yes |
+| pass_drop | tt_27C_1.08V | 40.69 | 40.6891 | -0.0009 mV | 0.5 mV | yes |
+| pass_drop | ss_-40C_1.08V | 46.36 | 46.3565 | -0.0035 mV | 0.5 mV | yes |
+| trip_delay | tt_27C_1.20V | 131 | 131.0110 | +0.008397 % | 2 % | yes |
+| trip_delay | ss_-40C_1.08V | 132 | 131.9920 | -0.006061 % | 2 % | yes |
 
 ## Plots and pictures
 
