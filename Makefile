@@ -22,7 +22,7 @@ SG13     := $(filter ihp-sg13g2,$(KIT))
 KLAYOUT_FLOW := tclsh $(ROOT)/flow/klayout/signoff.tcl
 
 .PHONY: all cells signoff report pictures test drc lvs pex kdrc analysis bench yield faults ringcheck eltcheck enclosed release check-env clean pexcheck benchmark \
-        cace cace-venv cace-yaml liberty gds macro macro-venv
+        cace cace-venv cace-yaml liberty gds macro macro-venv xcheck
 
 # make: regenerate the cells, sign them off (DRC, LVS), then the rest of the
 # sign-off (ring checks, R+C extraction, every bench before and after layout,
@@ -136,6 +136,18 @@ pexcheck: check-env
 # old settings beside new for OLD; writes docs/benchmark.md (a report, not a test).
 benchmark: check-env
 	@tclsh flow/benchmark.tcl $(if $(OLD),-old "$(OLD)") $(if $(N),-n $(N))
+
+# make xcheck [STAGE=pre|post|both] [DOC=1]: every Liberty entry and every
+# headline figure of curmon measured again by decks written for the check
+# alone (xcheck/decks/) and held to the committed figure (xcheck/checks.tcl);
+# DOC=1 writes docs/xcheck.md. SKY130 only (curmon on SG13G2 is issue 17).
+ifeq ($(SG13),)
+xcheck: check-env
+	@tclsh xcheck/xcheck.tcl -stage $(or $(STAGE),both) $(if $(DOC),-doc 1)
+else
+xcheck:
+	@echo "ERROR: make xcheck is not on PDK=$(PDK): curmon is not built on it yet (issue 17)"; exit 2
+endif
 
 ifeq ($(SG13),)
 faults: check-env

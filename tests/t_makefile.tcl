@@ -25,6 +25,7 @@ set expect {
     liberty   "flow/liberty.tcl"
     gds       "flow/gds.tcl"
     macro     "flow/macro.tcl"
+    xcheck    "xcheck/xcheck.tcl"
 }
 dict for {t script} $expect {
     set rc [catch {exec make -C $::root -n $t CELL=mnp 2>@1} out]
