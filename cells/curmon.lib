@@ -13,6 +13,9 @@
         0.200      15.813       4.122             100.2                 78.2
    max_capacitance is the largest load measured; max_transition the slowest edge at it.
    IREF is an analog current input (the bias reference; the benches' source: Iref iref 0 DC 5e-6).
+   Pin capacitance: C = Im(Y)/(2 pi f), Y = 1/v(pin) for a unit AC current into the pin (a source
+   of its own) at 1 MHz, at the transient's starting state (1 mA load, ALARM low, no C_L);
+   IREF's conductance Re(Y) = 36.89 uS (it is a mirror's input, not a capacitor alone).
 */
 library (curmon_tt_027C_1v20) {
   delay_model : table_lookup ;
@@ -57,12 +60,13 @@ library (curmon_tt_027C_1v20) {
     }
     pin (IREF) {
       direction : input ;
-      capacitance : -0.4622 ;
+      capacitance : 0.4622 ;
       related_power_pin : VDD_IN ;
       related_ground_pin : VSS ;
     }
     pin (ALARM) {
       direction : output ;
+      capacitance : 0.2089 ;
       max_capacitance : 0.200 ;
       max_transition : 15.813 ;
       related_power_pin : VDD_IN ;

@@ -13,6 +13,9 @@
         0.200      23.355       5.589             101.6                 86.1
    max_capacitance is the largest load measured; max_transition the slowest edge at it.
    IREF is an analog current input (the bias reference; the benches' source: Iref iref 0 DC 5e-6).
+   Pin capacitance: C = Im(Y)/(2 pi f), Y = 1/v(pin) for a unit AC current into the pin (a source
+   of its own) at 1 MHz, at the transient's starting state (1 mA load, ALARM low, no C_L);
+   IREF's conductance Re(Y) = 36.56 uS (it is a mirror's input, not a capacitor alone).
 */
 library (curmon_ss_n40C_1v08) {
   delay_model : table_lookup ;
@@ -57,12 +60,13 @@ library (curmon_ss_n40C_1v08) {
     }
     pin (IREF) {
       direction : input ;
-      capacitance : -0.3313 ;
+      capacitance : 0.3313 ;
       related_power_pin : VDD_IN ;
       related_ground_pin : VSS ;
     }
     pin (ALARM) {
       direction : output ;
+      capacitance : 0.2090 ;
       max_capacitance : 0.200 ;
       max_transition : 23.355 ;
       related_power_pin : VDD_IN ;

@@ -6,15 +6,33 @@
 #   ALARM rise: load step 1 -> 40 mA; ALARM fall: back to 1 mA; each with
 #   ALARM loaded by C_L in lib::loads; transition 20..80 % of VDD, and the
 #   step-to-50 % delay (the alarm's response, not a pin-to-pin arc)
-#   IREF pin capacitance: Im(Y)/(2 pi f) at lib::fac, IREF biased by its source
+#   pin capacitance of IREF and ALARM: a 1 A AC current driven INTO the pin
+#   by a source of its own (DC 0, so the benches' IREF sink and the bias are
+#   untouched), Y = 1/v(pin), C = Im(Y)/(2 pi f) at lib::fac, at the state
+#   the transient starts from (1 mA load, ALARM low, ALARM's C_L removed);
+#   IREF's conductance Re(Y) goes in the header. (The bench's own Iref sinks
+#   current out of the pin: an AC part on it gives -Z, a negative C.)
 #   leakage: VDD_IN * Iq, Iq = the VDD_IN current at the 1 mA start of the
 #   transient less that 1 mA (the iq bench has no load: 11.05 uA at tt)
 # ALARM has no input pin it follows: it is an asynchronous output (an event
 # of the supply current), so the view has no timing arc; its drive is the
 # measured transition table, written as comments and bounded by
 # max_capacitance and max_transition. Area from cells/curmon.lef.
-#   tclsh flow/liberty.tcl ?-netlist FILE? ?-check 1?
-set root [file dirname [file dirname [file normalize [info script]]]]
+#   tclsh flow/liberty.tcl ?-check 1? ?-out DIR? ?-corners LIST?
+# -out: the folder of the views (default cells/; the ngspice run then goes to
+# DIR/spice instead of build/liberty); -corners: some of tt ss ff (default
+# all). The repository is this script's parent folder, or $IRC_ROOT when set
+# (a modified copy of this script run from elsewhere measures the repository's
+# curmon).
+if {[info exists env(IRC_ROOT)] && $env(IRC_ROOT) ne ""} {
+    set root [file normalize $env(IRC_ROOT)]
+    if {![file exists [file join $root bench curmon_lib.tcl]]} {
+        puts stderr "ERROR: IRC_ROOT=$env(IRC_ROOT) is not the repository (no bench/curmon_lib.tcl)"
+        exit 2
+    }
+} else {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+}
 source [file join $root bench curmon_lib.tcl]
 
 namespace eval lib {
@@ -31,9 +49,9 @@ proc lib::deck {c T v dut} {
     variable loads; variable fac; variable tstep; variable trel; variable tstop
     set t2 [expr {$tstep + 1e-9}]; set t3 [expr {$trel + 1e-9}]
     set load "Iload vout 0 PWL(0 1m $tstep 1m $t2 40m $trel 40m $t3 1m)\nCL alarm 0 1e-18"
+    # the pins' AC sources (off until their own AC run): current into the pin
+    append load "\nIaciref 0 iref DC 0 AC 0\nIacalarm 0 alarm DC 0 AC 0"
     set d [cmb::head $c $dut $v $load "curmon liberty"]
-    # the IREF source gets an AC part for the pin capacitance
-    regsub -line {^(Iref .*)$} $d {\1 AC 1} d
     set lo [expr {0.2*$v}]; set hi [expr {0.8*$v}]; set h [expr {0.5*$v}]
     append d ".control\noption temp=$T\n"
     set k 0
@@ -46,10 +64,22 @@ proc lib::deck {c T v dut} {
         incr k
     }
     # op at t = 0: the 1 mA load flows through VDD_IN too
-    append d "op\nlet iq = (-i(vin) - 1e-3)*1e6\necho \"R iq \$&iq\"\n"
-    append d "ac lin 1 $fac $fac\nlet y = 1/v(iref)\nlet cin = imag(y)/(2*pi*$fac)*1e12\nlet cre = real(cin)\necho \"R cin \$&cre\"\n"
+    append d "op\nlet iq = (-i(vin) - 1e-3)*1e6\necho \"R iq \$&iq\"\nlet va = v(alarm)\necho \"R alarm_v \$&va\"\n"
+    # the pins at the transient's start: ALARM's load from the last alter off
+    append d "alter cl c=1e-18\n[ac_pin iref][ac_pin alarm]"
     append d ".endc\n.end\n"
     return $d
+}
+
+# One pin's AC run (its source Iac<NODE> on, then off again): echoes
+# "R c NODE" (pF) and "R g NODE" (uS) of Y = 1/v(NODE), the current into it
+# (cpin, gpin: ngspice's c is the speed of light).
+proc lib::ac_pin {node} {
+    variable fac
+    set t "alter @iac$node\[acmag\]=1\nac lin 1 $fac $fac\nlet y = 1/v($node)\n"
+    append t "let cpin = real(imag(y)/(2*pi*$fac)*1e12)\nlet gpin = real(y)*1e6\n"
+    append t "echo \"R c $node \$&cpin\"\necho \"R g $node \$&gpin\"\nalter @iac$node\[acmag\]=0\n"
+    return $t
 }
 
 proc lib::name {c T v} { return [format "%s_%s_%s" $c [string map {- n} [format %03dC $T]] [string map {. v} [format %.2f $v]]] }
@@ -63,9 +93,12 @@ proc lib::area {} {
 proc lib::libfile {c} { return [expr {$c eq "tt" ? "curmon.lib" : "curmon_$c.lib"}] }
 
 proc lib::text {c T v r} {
-    variable loads
+    variable loads; variable fac
     set n [name $c $T $v]
     set iq [cmb::need $r iq]
+    # the pin capacitances hold for ALARM low (lib::deck)
+    set va [cmb::need $r alarm_v]
+    if {$va > 0.2*$v} { error "$c: ALARM is at $va V at the AC runs' operating point, not low" }
     set t "/* [libfile $c]: Liberty view of curmon at $c, $T C, $v V, written by flow/liberty.tcl\n"
     append t "   (make liberty) from ngspice on the benches' circuit (bench/curmon_lib.tcl), netlist\n   [file tail [cmb::source_netlist]]; do not edit by hand.\n\n"
     append t "   ALARM is an ASYNCHRONOUS output: it follows the supply current through VDD_IN -> VDD_OUT,\n"
@@ -81,7 +114,10 @@ proc lib::text {c T v r} {
         incr k
     }
     append t "   max_capacitance is the largest load measured; max_transition the slowest edge at it.\n"
-    append t "   IREF is an analog current input (the bias reference; the benches' source: [lindex [cy_iref] 0]).\n*/\n"
+    append t "   IREF is an analog current input (the bias reference; the benches' source: [cmb::iref_line]).\n"
+    append t "   Pin capacitance: C = Im(Y)/(2 pi f), Y = 1/v(pin) for a unit AC current into the pin (a source\n"
+    append t "   of its own) at [format %g [expr {$fac/1e6}]] MHz, at the transient's starting state (1 mA load, ALARM low, no C_L);\n"
+    append t "   IREF's conductance Re(Y) = [format %.2f [cmb::need $r {g iref}]] uS (it is a mirror's input, not a capacitor alone).\n*/\n"
     append t "library (curmon_$n) {\n  delay_model : table_lookup ;\n  time_unit : \"1ns\" ;\n  voltage_unit : \"1V\" ;\n"
     append t "  current_unit : \"1uA\" ;\n  leakage_power_unit : \"1nW\" ;\n  capacitive_load_unit (1, pf) ;\n  pulling_resistance_unit : \"1kohm\" ;\n"
     append t "  nom_process : 1.0 ;\n  nom_temperature : $T ;\n  nom_voltage : $v ;\n"
@@ -92,25 +128,54 @@ proc lib::text {c T v r} {
     append t "    pg_pin (VDD_IN) {\n      pg_type : primary_power ;\n      voltage_name : VDD_IN ;\n      direction : input ;\n    }\n"
     append t "    pg_pin (VSS) {\n      pg_type : primary_ground ;\n      voltage_name : VSS ;\n      direction : input ;\n    }\n"
     append t "    pg_pin (VDD_OUT) {\n      pg_type : internal_power ;\n      voltage_name : VDD_OUT ;\n      direction : output ;\n    }\n"
-    append t "    pin (IREF) {\n      direction : input ;\n      capacitance : [format %.4f [cmb::need $r cin]] ;\n      related_power_pin : VDD_IN ;\n      related_ground_pin : VSS ;\n    }\n"
-    append t "    pin (ALARM) {\n      direction : output ;\n      max_capacitance : [format %.3f [expr {[lindex $loads end]*1e12}]] ;\n      max_transition : [format %.3f $worst] ;\n"
+    append t "    pin (IREF) {\n      direction : input ;\n      capacitance : [pincap $r iref] ;\n      related_power_pin : VDD_IN ;\n      related_ground_pin : VSS ;\n    }\n"
+    append t "    pin (ALARM) {\n      direction : output ;\n      capacitance : [pincap $r alarm] ;\n      max_capacitance : [format %.3f [expr {[lindex $loads end]*1e12}]] ;\n      max_transition : [format %.3f $worst] ;\n"
     append t "      related_power_pin : VDD_IN ;\n      related_ground_pin : VSS ;\n    }\n  }\n}\n"
     return $t
 }
 
-# The benches' IREF source line.
-proc cy_iref {} {
-    set d [cmb::head tt [cmb::dut [bdir liberty]] 1.2 "" probe]
-    regexp -line {^(Iref .*)$} $d -> l
-    return [list $l]
+# A pin's measured capacitance as the view writes it (pF); not positive is an
+# error (a sign error of the measurement, as the views once had).
+proc lib::pincap {r node} {
+    set c [cmb::need $r "c $node"]
+    if {!($c > 0)} { error "pin [string toupper $node] capacitance $c pF is not positive" }
+    return [format %.4f $c]
 }
 
-set o [cli::parse flow/liberty.tcl {{-check 0 {enum {0 1}} "compare with the committed views instead of writing"}} $argv "tclsh flow/liberty.tcl ?-check 1?"]
+# -corners LIST -> the short-form points of those corners (short_pvt's order);
+# a corner outside tt ss ff, a repeat or an empty list is an error naming it.
+proc lib::points {corners} {
+    set all [lrange $cmb::short_pvt 0 2]
+    set names [lmap p $all {lindex $p 0}]
+    if {[catch {llength $corners} n]} { error "-corners '$corners' is not a list" }
+    if {!$n} { error "-corners is empty: a list of some of [join $names {, }]" }
+    foreach c $corners {
+        if {$c ni $names} { error "-corners '$c' is not one of [join $names {, }]" }
+    }
+    if {[llength [lsort -unique $corners]] != [llength $corners]} { error "-corners '$corners' names a corner twice" }
+    return [lmap p $all {expr {[lindex $p 0] in $corners ? $p : [continue]}}]
+}
+
+# -out DIR: made if absent; a file of that name is an error naming it.
+proc lib::outdir {d} {
+    if {[file exists $d] && ![file isdirectory $d]} { error "-out '$d' is not a folder" }
+    if {[catch {file mkdir $d} err]} { error "-out '$d': $err" }
+    return [file normalize $d]
+}
+
+set usage "tclsh flow/liberty.tcl ?-check 1? ?-out DIR? ?-corners {tt ss ff}?"
+set o [cli::parse flow/liberty.tcl [list {-check 0 {enum {0 1}} "compare with the committed views instead of writing"} \
+    [list -out [file join $root cells] str "folder of the views"] {-corners {tt ss ff} str "corners to write"}] $argv $usage]
+proc lib::usage_error {msg} { puts stderr "flow/liberty.tcl: $msg\nusage: $::usage"; exit 2 }
+if {[catch {lib::points [dict get $o corners]} pvt]} { lib::usage_error $pvt }
+if {[catch {lib::outdir [dict get $o out]} out]} { lib::usage_error $out }
 check_env {ngspice}
-set dir [bdir liberty]
+# the ngspice run: build/liberty for the committed views, else beside the views
+# written elsewhere (a test's run does not share make liberty's folder)
+set dir [expr {$out eq [file normalize [file join $root cells]] ? [bdir liberty] : [file join $out spice]}]
+file mkdir $dir
 spice::spiceinit $dir
 set dut [cmb::dut $dir]
-set pvt [lrange $cmb::short_pvt 0 2]
 set decks [dict create]
 foreach p $pvt { lassign $p c T v; dict set decks lib_$c [lib::deck $c $T $v $dut] }
 set t0 [clock seconds]
@@ -128,13 +193,16 @@ foreach try {1 2} {
     puts "  ngspice exited non-zero on [dict keys $again]: running again"
     set decks $again
 }
-puts "  [dict size $decks] corners in [expr {[clock seconds]-$t0}] s"
-set bad 0
+puts "  [dict size $logs] corners in [expr {[clock seconds]-$t0}] s"
+# every view's text first: a measurement that fails leaves no view written
+set texts [dict create]
 foreach p $pvt {
     lassign $p c T v
-    set r [cmb::results [dict get $logs lib_$c]]
-    set txt [lib::text $c $T $v $r]
-    set f [file join $root cells [lib::libfile $c]]
+    if {[catch {lib::text $c $T $v [cmb::results [dict get $logs lib_$c]]} txt]} { fail 1 "$c: $txt (see $dir)" }
+    dict set texts [file join $out [lib::libfile $c]] $txt
+}
+set bad 0
+dict for {f txt} $texts {
     if {[dict get $o check]} {
         set old ""; if {[file exists $f]} { set fh [open $f]; set old [read $fh]; close $fh }
         if {$old ne $txt} { puts "STALE $f"; set bad 1 } else { puts "up to date: $f" }

@@ -4,7 +4,9 @@
 # views equal a fresh measurement (liberty.tcl -check), the
 # voltage_map and operating conditions are the corner's (cmb::short_pvt), the
 # area is the LEF's, ALARM is an output documented as asynchronous with a load
-# limit. A planted wrong direction and a wrong supply voltage are caught.
+# limit, IREF and ALARM have a positive capacitance. A planted wrong direction,
+# a wrong supply voltage, a negative IREF capacitance and a missing ALARM
+# capacitance are caught.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::root bench curmon_lib.tcl]
 proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
@@ -34,6 +36,12 @@ proc lib_problems {t c T v} {
     }
     if {![regexp {operating_conditions \(\S+\) \{\s*process : \S+ ;\s*temperature : (\S+) ;\s*voltage : (\S+) ;} $t -> lt lv] || $lt != $T || $lv != $v} { lappend p "operating conditions not $T C $v V" }
     if {![regexp {area : ([0-9.]+) ;} $t -> a] || abs($a - $w*$h) > 0.01} { lappend p "area not the LEF's [expr {$w*$h}]" }
+    # the pins' capacitance (pF): present and positive (a sinking source's AC
+    # part once gave IREF -Z, a negative capacitance)
+    foreach n {IREF ALARM} {
+        if {![regexp "\\n    pin \\($n\\) \\{\[^\\}\]*\\n\\s+capacitance : (\[-+0-9.eE\]+) ;" $t -> pc]} { lappend p "pin $n has no capacitance"
+        } elseif {!($pc > 0)} { lappend p "pin $n capacitance $pc pF is not positive" }
+    }
     if {![regexp {ASYNCHRONOUS output} $t] || ![regexp {pin \(ALARM\) \{[^\}]*max_capacitance : [0-9.]+ ;} $t]} { lappend p "ALARM not documented asynchronous with max_capacitance" }
     return $p
 }
@@ -51,6 +59,11 @@ foreach pt [lrange $cmb::short_pvt 0 2] {
     check lib_${c}_catches_direction [expr {$bad && [llength [lib_problems $t1 $c $T $v]]}]
     regsub {voltage_map \(VDD_IN, [0-9.]+\)} $t {voltage_map (VDD_IN, 1.8)} t2
     check lib_${c}_catches_voltage [expr {[llength [lib_problems $t2 $c $T $v]] > 0}]
+    # IREF's capacitance negated, ALARM's left out (max_capacitance stays)
+    set n1 [regsub {(pin \(IREF\) \{[^\}]*\n\s+capacitance : )} $t {\1-} t3]
+    check lib_${c}_catches_negative_iref_cap [expr {$n1 && [lsearch -glob [lib_problems $t3 $c $T $v] "pin IREF capacitance -* not positive"] >= 0}]
+    set n2 [regsub {(pin \(ALARM\) \{[^\}]*)\n\s+capacitance : [^;]*;} $t {\1} t4]
+    check lib_${c}_catches_missing_alarm_cap [expr {$n2 && [lsearch [lib_problems $t4 $c $T $v] "pin ALARM has no capacitance"] >= 0}]
 }
 # the committed views are today's measurement of today's curmon (after a change to
 # curmon, make liberty): flow/liberty.tcl -check 1 simulates the three corners again
