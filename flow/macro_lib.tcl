@@ -269,10 +269,36 @@ proc mac::lib_point {f} {
     return $r
 }
 
+# The capacitance (pF) of curmon's PIN as its Liberty view LIB states it (the
+# spec's path, under the repository): the flow takes curmon's pin loads from
+# the views make liberty measures, never from a figure typed here. A view
+# without it, or with a value that is no number, is an error naming LIB.
+proc mac::pin_cap {lib pin} {
+    set fh [open [file join $::root $lib]]; set t [read $fh]; close $fh
+    if {![regexp "\\n\\s*pin\\s*\\($pin\\)\\s*\\{\[^\\}\]*\\n\\s*capacitance\\s*:\\s*(\[^;\\s\]+)\\s*;" $t -> c]} {
+        error "$lib: pin $pin has no capacitance"
+    }
+    if {![string is double -strict $c]} { error "$lib: pin $pin capacitance '$c' is not a number" }
+    return $c
+}
+
+# IREF's and ALARM's capacitance in every Liberty view of the spec S:
+# dict LIB -> {IREF pF ALARM pF}.
+proc mac::pin_caps {s} {
+    set out [dict create]
+    dict for {c p} [dict get $s corners] {
+        set lib [dict get $p lib]
+        foreach pin {IREF ALARM} { dict set out $lib $pin [pin_cap $lib $pin] }
+    }
+    return $out
+}
+
 # One corner pair P (a dict of mac::spec's corners) against its Liberty's
 # own header: the temperature and supply (nominal, operating conditions,
 # VDD_IN's voltage map) are the pair's, and the operating conditions (the
-# default ones, the library's name) are named after the pair's process.
+# default ones, the library's name) are named after the pair's process; its
+# IREF and ALARM capacitance are positive (all three views once gave IREF a
+# negative one, and STA read it without complaint).
 proc mac::lib_diffs {p} {
     variable rel
     set f [file join $::root [dict get $p lib]]
@@ -287,6 +313,10 @@ proc mac::lib_diffs {p} {
     if {![string match "[dict get $p process]_*" $oc]} { lappend out "[dict get $p lib]: operating_conditions '$oc' not of process [dict get $p process]" }
     if {[dict get $h default_oc] ne $oc} { lappend out "[dict get $p lib]: default_operating_conditions '[dict get $h default_oc]' is not '$oc'" }
     if {[dict get $h library] ne "curmon_$oc"} { lappend out "[dict get $p lib]: library '[dict get $h library]' is not curmon_$oc" }
+    foreach pin {IREF ALARM} {
+        set pc [pin_cap [dict get $p lib] $pin]
+        if {!($pc > 0)} { lappend out "[dict get $p lib]: $pin capacitance $pc pF is not positive" }
+    }
     return $out
 }
 
@@ -405,7 +435,9 @@ proc mac::config {dir gds {s ""} {src_lef ""}} {
     # them is connected (the checker's table lists all five as connected)
     # IREF is an analog input (the gates of the bias mirror) and
     # the three supply wires are curmon's own: the resizer must not buffer them
-    # (it stopped with RSZ-0090, a 0.75 ns transition asked of the 1.9 pF IREF)
+    # (allowed, it stopped with RSZ-0090: a 0.75 ns transition asked of
+    # IREF's pin capacitance, which comes from curmon's Liberty views:
+    # mac::pin_caps, checked positive by mac::lib_diffs)
     return [list $c $bb [libmap $s] $gds $lef $place]
 }
 

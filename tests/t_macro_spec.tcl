@@ -7,8 +7,9 @@
 # the benches' (cmb::short_pvt); the timed ports are curmon_chip.v's; the die
 # follows the LEF's SIZE. Just past: an SDC one step off the spec in each
 # figure (and the spec one step off the SDC), a swapped or missing pair, a
-# Liberty one printed step off its pair must each be caught and the exact
-# values pass; a malformed spec line is an error naming its line.
+# Liberty one printed step off its pair or with a negative IREF capacitance
+# must each be caught and the exact values pass; a Liberty without ALARM's
+# capacitance and a malformed spec line are errors naming the file (and line).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::root lib flowlib.tcl]
 source [file join $::root flow macro_lib.tcl]
@@ -159,6 +160,16 @@ libcase oc_voltage oc_voltage "(operating_conditions \\(\\w+\\) \\{\[^\\}\]*volt
 libcase oc_temperature oc_temperature "(operating_conditions \\(\\w+\\) \\{\[^\\}\]*temperature : )$TT" "\\1[expr {$TT - 1}]"
 libcase vdd_map vdd_map "voltage_map \\(VDD_IN, $V\\)" "voltage_map (VDD_IN, [expr {$V + 0.01}])"
 libcase default_oc default_operating_conditions "default_operating_conditions : \\w+" "default_operating_conditions : other"
+# curmon's pin capacitances come from the views (mac::pin_caps): positive in
+# each; a negative IREF one is caught, a view without ALARM's is an error naming it
+set caps [mac::pin_caps $spec]
+set ok [expr {[dict size $caps] == 3}]
+dict for {f pc} $caps { foreach pin {IREF ALARM} { if {!([dict get $pc $pin] > 0)} { set ok 0 } } }
+check liberty_pin_caps_positive $ok $caps
+libcase iref_cap_negative IREF "(pin \\(IREF\\) \\{\[^\\}\]*\\n\\s+capacitance : )" "\\1-"
+set f [writef [file join $dir noalarmcap.lib] [regsub {(pin \(ALARM\) \{[^\}]*)\n\s+capacitance : [^;]*;} $lt {\1}]]
+set p $tt; dict set p lib $f
+check_error liberty_no_alarm_cap_names_file "$f: pin ALARM has no capacitance" { mac::lib_diffs $p }
 
 # --- malformed spec lines: an error naming the file and line
 set lines [split [readf $specf] \n]
