@@ -20,6 +20,9 @@
 # margin, is measured at neither stage (or at one stage where it needs
 # two), or a report the sheet quotes is missing.
 set ::root [file dirname [file dirname [file normalize [info script]]]]
+# IRC_ROOT: the repository when this script runs from a copy elsewhere
+# (tests/t_xcheck.tcl runs copies with a planted fault)
+if {[info exists ::env(IRC_ROOT)] && $::env(IRC_ROOT) ne ""} { set ::root [file normalize $::env(IRC_ROOT)] }
 source [file join $::root lib flowlib.tcl]
 need_package
 

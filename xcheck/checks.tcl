@@ -267,6 +267,22 @@ proc xck::md_rows {txt head} {
     return $d
 }
 
+# What the sheet's parentheses say of a figure ("tt 27 C 1.08 V, load 97 %,
+# ALARM_p, post-layout") as the record's condition tag and stage:
+# {tt_27C_1.08V_load97_ALARM_p post}.
+proc xck::quoted {why} {
+    set c ""; set T ""; set V ""; set tail ""
+    regexp {^\s*([a-z]{2}(?:_mm)?)\M} $why -> c
+    regexp {(-?\d+) C\M} $why -> T
+    regexp {([\d.]+) V\M} $why -> V
+    if {[regexp {load (\d+) %} $why -> ld]} { append tail [format _load%02d $ld] }
+    if {[regexp {\m(fast|slow)\M} $why -> ramp]} { append tail _$ramp }
+    if {[regexp {\m([A-Z][A-Z0-9_]*_[np])\M} $why -> dr]} { append tail _$dr }
+    set st [expr {[string match *post-layout* $why] ? "post" : [string match *schematic* $why] ? "pre" : ""}]
+    if {$c eq "" || $T eq "" || $V eq ""} { return [list "" $st] }
+    return [list [format "%s_%sC_%.2fV%s" $c $T $V $tail] $st]
+}
+
 # The stage of the committed figure V of ROW at COND: the record's stage
 # holding that value ("" when neither does).
 proc xck::stage_of {figs row cond v} {
@@ -315,9 +331,7 @@ proc xck::sheet_rows {o stages} {
         }
         # the typical figure at its condition and stage
         if {$ty ne ""} {
-            set tc [lindex [split [string map {" " _} $tyw] _] 0]
-            regexp {^([a-z]+_-?\d+C_[\d.]+V(?:_[A-Za-z0-9_]+)?)} [string map {" " _} $tyw] -> tc
-            set st [stage_of $figs $row $tc $ty]
+            lassign [quoted $tyw] tc st
             set hit [lsearch -inline -index 0 [lmap x $xs { if {[lindex $x 1] ne $st} continue; set x }] $tc]
             if {$hit ne ""} { lappend out [row_of "$sh $row typ ($tc $st)" "$sh Characteristics" $ty [lindex $hit 2] $t] }
         }
