@@ -14,19 +14,19 @@ namespace eval xck {
     # of 2 and inside the gap that a swapped rise/fall (5x), a swapped sense
     # (the sign) or min written for max opens on these figures.
     variable tol {
-        cap      {rel 0.03 abs 0.002 why "pin capacitance by AC injection at 1 MHz: same operating point, same quantity"}
-        leak     {rel 0.02 abs 0     why "a DC operating point; the views were made on the schematic without nrd/nrs"}
-        volt     {rel 0.01 abs 0.001 why "supply pins at the 1 mA operating point (VDD_OUT is VDD_IN less the pass drop, ~4 mV)"}
-        edge     {rel 0.05 abs 0.1   why "20..80 % transition on a 0.2 ns step: the step cap and the nrd/nrs of xschem's netlist"}
-        edly     {rel 0.03 abs 0.5   why "step-to-50 % delay, resolution of the transient"}
-        trip     {rel 0.02 abs 0     why "the load current where ALARM crosses VDD/2; CACE on xschem's netlist agreed within 0.5 %"}
-        delay    {rel 0.03 abs 0     why "step-to-50 % delay; CACE agreed within 1 %"}
-        drop     {rel 0.02 abs 3     why "xschem's netlist carries nrd = nrs = 0.29/W on the pass device: +2.3..2.4 mV measured (docs/cace.md); post-layout: same netlist, 2 %"}
-        iq       {rel 0.02 abs 0     why "a DC operating point"}
-        deglitch {rel 0.05 abs 0.5   why "bisection resolution 0.3 ns and the step cap"}
-        startup  {rel 0.10 abs 0.02  why "a settling time into a 1 % band: the last node's slow tail moves it"}
-        set      {rel 0.05 abs 0.5   why "peak of a 600 ns transient after a 10/50 ps strike (%VDD)"}
-        qcrit    {rel 0.03 abs 2     why "bisection to 1 fC on both sides"}
+        cap      {rel 0.01 abs 0.001 why "pin capacitance by AC current injected into the pin at 1 MHz, resting state; measured agreement 0.02 %"}
+        leak     {rel 0.01 abs 0     why "VDD_IN x (I(VDD_IN) - 1 mA) at the 1 mA operating point; agreement 0.001 %"}
+        volt     {rel 0.01 abs 0.001 why "supply pins at the 1 mA operating point: VDD_OUT is the map's VDD less the pass drop (2.3..3.7 mV)"}
+        edge     {rel 0.01 abs 0.01  why "20..80 % transition, 0.2 ns step cap as the generator's; agreement 0.02 % (views print 1 ps)"}
+        edly     {rel 0.01 abs 0.1   why "step-to-50 % delay; the views print 0.1 ns"}
+        trip     {rel 0.01 abs 0     why "load current at which ALARM crosses VDD/2 on the same slow ramp; agreement 0.03 % (the record prints 4 digits)"}
+        delay    {rel 0.01 abs 0     why "1 -> 40 mA step to ALARM at VDD/2; agreement 0.01 %"}
+        drop     {rel 0.01 abs 0.05  why "a DC operating point at 10 mA; agreement 0.01 %"}
+        iq       {rel 0.01 abs 0     why "a DC operating point at no load; agreement 0.04 %"}
+        deglitch {rel 0.02 abs 0.5   why "bisection resolution 0.3 ns and the step cap"}
+        startup  {rel 0.05 abs 0.02  why "a settling time into a 1 % band: the last node's slow tail moves it"}
+        set      {rel 0.02 abs 0.2   why "peak of the transient after a 10/50 ps strike (%VDD)"}
+        qcrit    {rel 0.02 abs 2     why "bisection to 1 fC on both sides"}
     }
     # spec row -> {deck key family}
     variable rowdeck {

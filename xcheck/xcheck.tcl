@@ -25,6 +25,7 @@ set ::root [file dirname [file dirname [file normalize [info script]]]]
 if {[info exists ::env(IRC_ROOT)] && $::env(IRC_ROOT) ne ""} { set ::root [file normalize $::env(IRC_ROOT)] }
 source [file join $::root lib flowlib.tcl]
 source [file join $::root xcheck checks.tcl]
+need_package
 
 namespace eval xc {
     # the runs of this measurement: tag -> {deck stage cond params}
@@ -50,24 +51,44 @@ proc xc::run {deck stage cond {params {}}} {
 }
 
 # ---------------------------------------------------------------- DUTs
-# The schematic as xschem netlists it for simulation (not the LVS form).
+# The schematic as xschem netlists it for simulation (not the LVS form):
+# the kit symbols' ad/as/pd/ps, none of the package's SPICE writer or the
+# benches' junction code. Its nrd = nrs = 0.29/W diffusion squares are
+# taken out: the circuit the benches and generators simulate has none (nor
+# has the extracted layout, whose metal resistance is extracted), and with
+# them the pass device's drop reads 1.9 mV higher and the IREF capacitance
+# 2.8 % lower (measured): the check would compare two circuits.
 proc xc::dut_pre {} {
     set d [bdir xcheck dut]
-    set out [file join $d curmon.sch.spice]
-    file delete -force $out
+    set raw [file join $d curmon.sch.spice]
+    file delete -force $raw
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
     set tcl "set lvs_netlist 0; set top_is_subckt 1; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :[file join $::root cells]"
-    catch {exec xschem -n -s -q -x -r --rcfile $rc --tcl $tcl -o $d -N [file tail $out] [file join $::root cells curmon.sch] >& [file join $d xschem.log]}
-    if {![file exists $out]} { fail 2 "xcheck: xschem wrote no netlist of cells/curmon.sch (see [file join $d xschem.log])" }
-    set t [read_text $out]
-    if {![regexp -line {^\.subckt curmon VDD_IN VDD_OUT VSS IREF ALARM\s*$} $t]} { fail 2 "xcheck: $out has no .subckt curmon VDD_IN VDD_OUT VSS IREF ALARM" }
-    return $out
+    catch {exec xschem -n -s -q -x -r --rcfile $rc --tcl $tcl -o $d -N [file tail $raw] [file join $::root cells curmon.sch] >& [file join $d xschem.log]}
+    if {![file exists $raw]} { fail 2 "xcheck: xschem wrote no netlist of cells/curmon.sch (see [file join $d xschem.log])" }
+    set t [read_text $raw]
+    set n [regsub -all { nrd='0\.29 / W' nrs='0\.29 / W'} $t "" t]
+    if {$n == 0 || [regexp {nrd=|nrs=} $t]} { fail 2 "xcheck: xschem's netlist of curmon carries no nrd/nrs in the form expected ($n taken out): see $raw" }
+    return [with_pins $t [file join $d curmon_pre.spice] $raw]
 }
 
+# The reduced R+C netlist of the post-layout benches (extracted when absent).
 proc xc::dut_post {} {
-    set f [pex_netlist curmon reduced]
-    if {![regexp -line -nocase {^\.subckt curmon\M} [read_text $f]]} { fail 2 "xcheck: $f defines no subckt curmon" }
-    return $f
+    return [with_pins [read_text [pex_netlist curmon reduced]] [file join [bdir xcheck dut] curmon_post.spice] [pex_netlist curmon reduced]]
+}
+
+# TEXT written to OUT with its .subckt curmon line's pins in the decks'
+# order (the extracted netlist has its own order; pins are matched by name,
+# so only the order of the line changes). SRC names the origin in errors.
+proc xc::with_pins {text out src} {
+    set want {VDD_IN VDD_OUT VSS IREF ALARM}
+    if {![regexp -line -nocase {^\.subckt\s+curmon\s+(.*)$} $text line pins]} { fail 2 "xcheck: $src defines no subckt curmon" }
+    set pins [string trim $pins]
+    if {[lsort [string toupper $pins]] ne [lsort $want]} { fail 2 "xcheck: $src: subckt curmon has pins {$pins}, not {$want}" }
+    set text [string map [list $line ".subckt curmon $want"] $text]
+    set fh [open $out.tmp w]; puts -nonewline $fh $text; close $fh
+    file rename -force $out.tmp $out
+    return $out
 }
 
 # ---------------------------------------------------------------- decks

@@ -1,7 +1,7 @@
 * xcheck lib_drive: ALARM's drive against its load, the Liberty views'
 * comment table. The load on VDD_OUT steps 1 -> 40 mA (1 ns edge at TS =
 * 20 ns) and back to 1 mA (at TR = 520 ns, ALARM settled high); ALARM
-* is loaded by C_L = 0, 10f, 50f, 200f (k = 0..3; "0" is 1 aF, nothing).
+* is loaded by C_L = @CL0@ .. @CL3@ (k = 0..3; "0" is 1 aF, nothing).
 *   rise_<k>  ALARM rising 20 % -> 80 % of VDD after the step, ns
 *   fall_<k>  ALARM falling 80 % -> 20 % of VDD after the release, ns
 *   drise_<k> step start TS -> ALARM rising through 50 %, ns
@@ -13,7 +13,9 @@
 * 500 ns high give the same 16 figures to 1e-3 ns at tt/ss/ff (measured on
 * the schematic) in half the time. Step cap 0.2 ns as there: 0.5 ns moves
 * fall_0 by +1.6 %, 1 ns by +2 %, 2 ns by +5 %.
-* Placeholders: the common ones only (@VDD@ @TEMP@ @IREF@ @STAGE@).
+* Placeholders: the common ones (@VDD@ @TEMP@ @IREF@ @STAGE@) and
+* @CL0@ .. @CL3@: the four loads, F, in the order of the view's table (the
+* runner gives the loads the view says it was measured at; 0 as 1 aF).
 .options klu
 .temp @TEMP@
 Vin vin 0 DC @VDD@
@@ -27,7 +29,7 @@ let lo = 0.2*@VDD@
 let hi = 0.8*@VDD@
 let mid = 0.5*@VDD@
 let k = 0
-foreach cl 1e-18 10e-15 50e-15 200e-15
+foreach cl @CL0@ @CL1@ @CL2@ @CL3@
   alter @cl[capacitance] = $cl
   tran 0.2n 720n
   * a crossing not found leaves its -1 in place: the key prints nan
