@@ -137,13 +137,14 @@ pexcheck: check-env
 benchmark: check-env
 	@tclsh flow/benchmark.tcl $(if $(OLD),-old "$(OLD)") $(if $(N),-n $(N))
 
-# make xcheck [STAGE=pre|post|both] [DOC=1]: every Liberty entry and every
-# headline figure of curmon measured again by decks written for the check
-# alone (xcheck/decks/) and held to the committed figure (xcheck/checks.tcl);
+# make xcheck [FULL=1] [STAGE=pre|post|both] [DOC=1]: every Liberty entry and
+# every headline figure of curmon measured again by decks written for the
+# check alone (xcheck/decks/) and held to the committed figure
+# (xcheck/checks.tcl); short form (CI) by default, FULL=1 every condition;
 # DOC=1 writes docs/xcheck.md. SKY130 only (curmon on SG13G2 is issue 17).
 ifeq ($(SG13),)
 xcheck: check-env
-	@tclsh xcheck/xcheck.tcl -stage $(or $(STAGE),both) $(if $(DOC),-doc 1)
+	@tclsh xcheck/xcheck.tcl -form $(if $(FULL),full,short) -stage $(or $(STAGE),both) $(if $(DOC),-doc 1)
 else
 xcheck:
 	@echo "ERROR: make xcheck is not on PDK=$(PDK): curmon is not built on it yet (issue 17)"; exit 2

@@ -20,9 +20,10 @@ set agree [regexp {xcheck: (\d+) of (\d+) figures agree} $out -> na nt]
 check xcheck_clean_tree_agrees [expr {!$rc && $agree && $na == $nt && $nt >= 100}] [string range $out end-1500 end]
 puts [string range $out end-400 end]
 
-# Compare (no simulation) with views and a sheet from elsewhere: {rc out}
-proc compare {args} {
-    set rc [catch {exec tclsh $::xc -measure 0 {*}$args 2>@1} out]
+# Compare (no simulation) with views or a sheet from DIR: {rc out}; the
+# table goes to DIR/report.md
+proc compare {dir args} {
+    set rc [catch {exec tclsh $::xc -measure 0 -report [file join $dir report.md] {*}$args 2>@1} out]
     return [list $rc $out]
 }
 
@@ -67,7 +68,7 @@ foreach {tag map} $libfaults {
     set ok [expr {[lindex [dict get $done $tag] 0] == 0 && [file exists [file join $d views curmon.lib]]}]
     check liberty_plant_${tag}_generated $ok [read_text [file join $d gen.log]]
     if {!$ok} continue
-    lassign [compare -lib [file join $d views]] rc out
+    lassign [compare $d -lib [file join $d views]] rc out
     if {$tag eq "control"} {
         check liberty_control_agrees [expr {!$rc}] [string range $out end-1500 end]
     } else {
@@ -91,7 +92,7 @@ foreach {tag map} $dsfaults {
     catch {exec env IRC_ROOT=$::root tclsh $f -from-figures [file join $::root docs curmon-figures.md] -out $sheet -figures [file join $d figures.md] 2>@1} log
     check datasheet_plant_${tag}_generated [file exists $sheet] $log
     if {![file exists $sheet]} continue
-    lassign [compare -sheet $sheet] rc out
+    lassign [compare $d -sheet $sheet] rc out
     if {$tag eq "control"} {
         check datasheet_control_agrees [expr {!$rc}] [string range $out end-1500 end]
     } else {

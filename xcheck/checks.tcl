@@ -149,14 +149,6 @@ proc xck::drain {cond} {
     return [list $net $pol]
 }
 
-# The ngspice node of a struck net as the figures name it: curmon's pins by
-# the decks' nets (Xdut vin vout 0 iref alarm curmon), the rest inside Xdut.
-proc xck::node {net} {
-    set pins {ALARM alarm IREF iref VOUT vout VIN vin}
-    if {[dict exists $pins $net]} { return [dict get $pins $net] }
-    return xdut.[string tolower $net]
-}
-
 # The worst drain of ROW at CONDITION and STAGE in the record: {cond value}
 # (largest excursion for set_immunity, smallest charge for qcrit).
 proc xck::worst_drain {figs row prefix stage} {
@@ -171,31 +163,43 @@ proc xck::worst_drain {figs row prefix stage} {
 }
 
 # The figure checks: {row cond stage} for each spec row at typical and the
-# extremes, pre (the schematic) and post (the R+C layout).
-proc xck::fig_plan {figs stages} {
+# extremes, pre (the schematic) and post (the R+C layout). FORM short (CI)
+# keeps typical and ss -40 C 1.08 V before layout, typical after it, and
+# each row's quoted worst where it is measured; full adds ff 125 C 1.32 V,
+# ss after layout and the post-layout deglitch, start-up and Qcrit (the
+# transients on the R+C netlist, 15..32 s each).
+proc xck::fig_plan {figs stages form} {
     variable tt; variable ss; variable ff
     set plan {}
+    # {row cond stage forms}
     foreach row {trip_threshold trip_delay iq deglitch} {
-        foreach c [list $tt $ss $ff] { lappend plan [list $row $c pre] }
-        foreach c [list $tt $ss] { lappend plan [list $row $c post] }
+        foreach c [list $tt $ss] { lappend plan [list $row $c pre {short full}] }
+        lappend plan [list $row $ff pre full]
+        lappend plan [list $row $tt post [expr {$row eq "deglitch" ? "full" : "short full"}]] [list $row $ss post full]
     }
-    foreach c {tt_27C_1.08V ss_-40C_1.08V} { lappend plan [list pass_drop $c pre] [list pass_drop $c post] }
-    foreach c [list $tt $ss $ff] { lappend plan [list startup_time ${c}_fast pre] }
-    lappend plan [list startup_time ${tt}_fast post]
+    foreach c {tt_27C_1.08V ss_-40C_1.08V} { lappend plan [list pass_drop $c pre {short full}] }
+    lappend plan [list pass_drop tt_27C_1.08V post {short full}] [list pass_drop ss_-40C_1.08V post full]
+    lappend plan [list startup_time ${tt}_fast pre {short full}]
+    foreach c [list $ss $ff] { lappend plan [list startup_time ${c}_fast pre full] }
+    lappend plan [list startup_time ${tt}_fast post full]
     # SET: the worst drain at loads 0 and 97 % at the short form's
     # conditions, and the full form's worst (ss 125 C 1.08 V, load 0)
     foreach c {tt_27C_1.08V ss_-40C_1.08V ff_125C_1.32V} {
-        foreach ld {00 97} { lappend plan [list set_immunity [lindex [worst_drain $figs set_immunity ${c}_load$ld pre] 0] pre] }
+        foreach ld {00 97} {
+            set f [expr {$c eq "tt_27C_1.08V" && $ld eq "97" ? {short full} : "full"}]
+            lappend plan [list set_immunity [lindex [worst_drain $figs set_immunity ${c}_load$ld pre] 0] pre $f]
+        }
     }
-    lappend plan [list set_immunity [lindex [worst_drain $figs set_immunity ss_125C_1.08V_load00 pre] 0] pre]
-    lappend plan [list set_immunity [lindex [worst_drain $figs set_immunity tt_27C_1.08V_load97 post] 0] post]
-    # critical charge of the weakest drain
+    lappend plan [list set_immunity [lindex [worst_drain $figs set_immunity ss_125C_1.08V_load00 pre] 0] pre {short full}]
+    lappend plan [list set_immunity [lindex [worst_drain $figs set_immunity tt_27C_1.08V_load97 post] 0] post {short full}]
+    # critical charge of the weakest drain; fs 125 C 1.32 V is the worst of trip97
     foreach row {qcrit_10mA qcrit_trip97} {
-        foreach c [list $tt $ss] { lappend plan [list $row [lindex [worst_drain $figs $row $c pre] 0] pre] }
+        lappend plan [list $row [lindex [worst_drain $figs $row $tt pre] 0] pre [expr {$row eq "qcrit_10mA" ? {short full} : "full"}]]
+        lappend plan [list $row [lindex [worst_drain $figs $row $ss pre] 0] pre full]
     }
-    lappend plan [list qcrit_trip97 [lindex [worst_drain $figs qcrit_trip97 fs_125C_1.32V pre] 0] pre]
-    lappend plan [list qcrit_10mA [lindex [worst_drain $figs qcrit_10mA $tt post] 0] post]
-    return [lmap p $plan { if {[lindex $p 2] ni $stages} continue; set p }]
+    lappend plan [list qcrit_trip97 [lindex [worst_drain $figs qcrit_trip97 fs_125C_1.32V pre] 0] pre {short full}]
+    lappend plan [list qcrit_10mA [lindex [worst_drain $figs qcrit_10mA $tt post] 0] post full]
+    return [lmap p $plan { if {[lindex $p 2] ni $stages || $form ni [lindex $p 3]} continue; lrange $p 0 2 }]
 }
 
 # The run that re-measures figure ROW at COND on STAGE: {tag key}
@@ -209,11 +213,11 @@ proc xck::fig_run {row cond stage} {
         set_immunity {
             regexp {_load(\d+)_} $cond -> ld
             lassign [drain $cond] net pol
-            set params [list FRAC [format %.2f [expr {[scan $ld %d] / 100.0}]] NODE [node $net] POL $pol]
+            set params [list FRAC [format %.2f [expr {[scan $ld %d] / 100.0}]] NET $net POL $pol]
         }
         qcrit_10mA - qcrit_trip97 {
             lassign [drain $cond] net pol
-            set params [list LOAD [expr {$row eq "qcrit_10mA" ? "10mA" : "trip97"}] NODE [node $net] POL $pol]
+            set params [list LOAD [expr {$row eq "qcrit_10mA" ? "10mA" : "trip97"}] NET $net POL $pol]
         }
     }
     return [list [xc::run $deck $stage $base $params] $key]
@@ -221,6 +225,7 @@ proc xck::fig_run {row cond stage} {
 
 # ---------------------------------------------------------------- all
 proc xck::checks {o stages} {
+    set form [dict get $o form]
     variable rowdeck
     set out {}
     if {"pre" in $stages} {
@@ -232,7 +237,7 @@ proc xck::checks {o stages} {
     }
     variable measured_rows [dict create]
     set figs [figures [dict get $o figures]]
-    foreach p [fig_plan $figs $stages] {
+    foreach p [fig_plan $figs $stages $form] {
         lassign $p row cond stage
         lassign [fig_run $row $cond $stage] tag key
         dict lappend measured_rows $row [list $cond $stage $tag $key]
@@ -348,6 +353,25 @@ proc xck::sheet_rows {o stages} {
             lappend out [list "$sh $row $st-layout worst no kinder than the independent figures" "$sh Specification" $w $ex - [format %.4g $lim] [expr {$ok ? "agree" : "DISAGREE"}]]
         }
     }
+    lappend out {*}[summary_rows $txt $sh $chars]
+    return $out
+}
+
+# The opening paragraph quotes figures of the characteristics table: every
+# figure it gives with a condition ("145.8 ns (fs 125 C ...)", "18.88 mA
+# typical (tt ...)") is a min, typ or max cell of the table (so the checks
+# of the table above hold it too); one that is not (a kinder stage's
+# figure, say) disagrees.
+proc xck::summary_rows {txt sh chars} {
+    if {![regexp {\n(curmon watches [^\n]*)} $txt -> para]} { return [list [list "$sh opening paragraph" $sh "missing" - - - "NO FIGURE"]] }
+    set cells {}
+    dict for {id c} $chars { foreach i {4 5 6} { lassign [cellval [lindex $c $i]] v; if {$v ne ""} { lappend cells $v } } }
+    set out {}
+    foreach {- v u} [regexp -all -inline {(\d+(?:\.\d+)?) (mA|ns|mV|uA|%VDD|fC|mm2|us)(?: typical)? \(} $para] {
+        set hit [expr {[lsearch -real $cells $v] >= 0}]
+        lappend out [list "$sh opening paragraph: $v $u" "$sh opening paragraph" $v [expr {$hit ? $v : "not in the table"}] - - [expr {$hit ? "agree" : "DISAGREE"}]]
+    }
+    if {![llength $out]} { lappend out [list "$sh opening paragraph" $sh "no quoted figure" - - - "NO FIGURE"] }
     return $out
 }
 

@@ -15,8 +15,12 @@
 # the runner only puts the kit's .lib line and the DUT in front of each deck
 # and fills its @KEY@ placeholders.
 #
-#   tclsh xcheck/xcheck.tcl ?-measure 1|0? ?-stage pre|post|both? ?-lib DIR?
-#       ?-figures FILE? ?-sheet FILE? ?-doc 1?
+#   tclsh xcheck/xcheck.tcl ?-measure 1|0? ?-form short|full?
+#       ?-stage pre|post|both? ?-lib DIR? ?-figures FILE? ?-sheet FILE?
+#       ?-report FILE? ?-doc 1?
+# -form short (the default, CI's) measures typical, ss -40 C 1.08 V and
+# each row's quoted worst; full every condition of xcheck/checks.tcl (both
+# keep every Liberty view whole).
 # -measure 0 compares with the figures of the last measuring run
 # (build/xcheck/measured.tsv) instead of simulating: the planted-fault test
 # (tests/t_xcheck.tcl) holds generators' planted outputs to them. -doc 1
@@ -91,9 +95,118 @@ proc xc::with_pins {text out src} {
     return $out
 }
 
+# ---------------------------------------------------------------- the DUT's nodes
+# The decks' node of a DUT net at hierarchy PATH (list of instance names):
+# curmon's pins by the decks' nets (Xdut vin vout 0 iref alarm curmon).
+proc xc::node {path net} {
+    set pins {VDD_IN vin VDD_OUT vout VSS 0 IREF iref ALARM alarm}
+    if {![llength $path] && [dict exists $pins [string toupper $net]]} { return [dict get $pins [string toupper $net]] }
+    return [string tolower [join [concat xdut $path [list $net]] .]]
+}
+
+# The DUT's subcircuits: name -> {pins lines}, logical lines (continuations
+# joined, comments and quoted expressions dropped: ad='...' has spaces).
+proc xc::subckts {file} {
+    set subs [dict create]; set cur ""; set lines {}
+    foreach l [split [regsub -all {\n\+} [read_text $file] " "] \n] {
+        set l [regsub -all {'[^']*'} [string trim $l] Q]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        set f [regexp -all -inline {\S+} $l]
+        switch -nocase -- [lindex $f 0] {
+            .subckt { set cur [string tolower [lindex $f 1]]; set pins [lmap x [lrange $f 2 end] { if {[string match *=* $x]} break; set x }]; set lines {} }
+            .ends   { if {$cur ne ""} { dict set subs $cur [list $pins $lines] }; set cur "" }
+            default { if {$cur ne ""} { lappend lines $f } }
+        }
+    }
+    return $subs
+}
+
+# Every MOS of the DUT, flattened: {pol drain source bulk}, nodes as the
+# decks name them, each with the net it belongs to {dnet snet} (an
+# extracted subnode ALARM.t0 belongs to ALARM).
+proc xc::mos {file} {
+    set subs [subckts $file]
+    if {![dict exists $subs curmon]} { error "xcheck: $file defines no subckt curmon" }
+    set out {}
+    set stack [list [list curmon {} {}]]
+    while {[llength $stack]} {
+        lassign [lindex $stack end] sub path map
+        set stack [lrange $stack 0 end-1]
+        foreach f [lindex [dict get $subs $sub] 1] {
+            if {![string match -nocase x* [lindex $f 0]]} continue
+            set words [lmap x [lrange $f 1 end] { if {[string match *=* $x]} break; set x }]
+            set model [string tolower [lindex $words end]]
+            set nodes [lmap n [lrange $words 0 end-1] { expr {[dict exists $map $n] ? [dict get $map $n] : [node $path $n]} }]
+            if {[regexp {^sky130_fd_pr__([np])fet} $model -> pol]} {
+                lassign $nodes d - src b
+                lappend out [list $pol $d $src $b]
+            } elseif {[dict exists $subs $model]} {
+                set m [dict create]
+                foreach p [lindex [dict get $subs $model] 0] n $nodes { dict set m $p $n }
+                lappend stack [list $model [concat $path [list [lindex $f 0]]] $m]
+            }
+        }
+    }
+    return $out
+}
+
+# The net a deck node belongs to: alarm, xdut.alarm.t0 -> ALARM; xdut.rep -> REP.
+proc xc::net_of {n} {
+    set pins {vin VDD_IN vout VDD_OUT 0 VSS iref IREF alarm ALARM}
+    if {[dict exists $pins $n]} { return [dict get $pins $n] }
+    set n [regsub {^xdut\.} $n ""]
+    set n [regsub {\.[tn]\d+$} $n ""]
+    return [string toupper $n]
+}
+
+# The struck drain of net NET (as the figures name it: ALARM, IREF, VOUT) and
+# polarity POL in the DUT: {node bulk}, the first MOS with its drain (else
+# source) on that net.
+proc xc::strike {file net pol} {
+    foreach side {1 2} {
+        foreach m [mos $file] {
+            lassign $m p d src b
+            set x [lindex $m $side]
+            if {$p eq $pol && [net_of $x] eq [string toupper $net]} { return [list $x $b] }
+        }
+    }
+    error "xcheck: no $pol MOS with a drain on net $net in $file"
+}
+
+# The start-up bench's observed internal nets (irc::curmon_watch) as the
+# DUT names them: the schematic's own names; in the extracted netlist the
+# net's name, the mirror port it carries (irc::curmon_layout_names) or
+# Magic's INST.T of a schematic device on it, whichever the DUT has.
+proc xc::watch {file stage} {
+    set txt " [string tolower [regsub -all {\s+} [read_text $file] { }]] "
+    set out {}
+    foreach n $irc::curmon_watch {
+        set cands [concat [list $n] [irc::curmon_layout_names $n]]
+        if {$stage eq "post"} {
+            foreach l [split [read_text [file join $::root cells curmon.spice]] \n] {
+                set f [regexp -all -inline {\S+} $l]
+                if {![string match X* [lindex $f 0]] || [llength $f] < 6} continue
+                foreach t {D G S B} x [lrange $f 1 4] { if {$x eq $n} { lappend cands [lindex $f 0].$t } }
+            }
+        }
+        set hit ""
+        foreach c $cands { if {[string first " [string tolower $c] " $txt] >= 0} { set hit $c; break } }
+        if {$hit eq ""} { error "xcheck: net $n of the start-up watch has no name in $file (tried $cands)" }
+        lappend out xdut.[string tolower $hit]
+    }
+    return $out
+}
+
 # ---------------------------------------------------------------- decks
 proc xc::deck_text {deck stage cond params dut} {
     lassign [cond $cond] c T v
+    # placeholders that name the DUT's own nodes
+    if {[dict exists $params NET]} {
+        lassign [strike $dut [dict get $params NET] [dict get $params POL]] nd bk
+        dict set params NODE $nd; dict set params BULK $bk
+        dict unset params NET
+    }
+    if {$deck eq "startup"} { dict set params WATCH [join [watch $dut $stage]] }
     set f [file join $::root xcheck decks $deck.sp]
     if {![file exists $f]} { error "xcheck: no deck $f" }
     set body [read_text $f]
@@ -128,11 +241,15 @@ proc xc::measure {stages} {
     variable runs; variable meas
     set duts [dict create]
     foreach s $stages { dict set duts $s [expr {$s eq "pre" ? [dut_pre] : [dut_post]}] }
+    # the R+C netlist's decks first: they are the long ones (5..32 s against
+    # 4..7 s), so the pool ends with short decks on every core
     set decks [dict create]
-    dict for {tag r} $runs {
-        lassign $r deck stage cond params
-        if {$stage ni $stages} continue
-        dict set decks $tag [deck_text $deck $stage $cond $params [dict get $duts $stage]]
+    foreach st {post pre} {
+        dict for {tag r} $runs {
+            lassign $r deck stage cond params
+            if {$stage ne $st || $stage ni $stages} continue
+            dict set decks $tag [deck_text $deck $stage $cond $params [dict get $duts $stage]]
+        }
     }
     set dir [bdir xcheck run]
     set ::xc_n [dict size $decks]; set ::xc_done 0; set t0 [clock seconds]
@@ -202,11 +319,13 @@ proc xc::main {argv} {
     set o [cli::parse xcheck [list \
         {-measure 1 {enum {0 1}} "1: simulate the decks; 0: compare with build/xcheck/measured.tsv"} \
         {-stage both {enum {pre post both}} "the netlists to simulate: schematic, R+C layout or both"} \
+        {-form short {enum {short full}} "short (CI): typical, ss -40 C and the quoted worsts; full: every condition of xcheck/checks.tcl"} \
         [list -lib [file join $::root cells] str "folder of the Liberty views"] \
         [list -figures [file join $::root docs curmon-figures.md] str "the record of every figure"] \
         [list -sheet [file join $::root docs curmon.md] str "the datasheet"] \
+        [list -report [file join [build_root] xcheck report.md] str "the table written"] \
         {-doc 0 {enum {0 1}} "1: write docs/xcheck.md"}] $argv \
-        "tclsh xcheck/xcheck.tcl ?-measure 1|0? ?-stage pre|post|both? ?-lib DIR? ?-figures FILE? ?-sheet FILE? ?-doc 1?"]
+        "tclsh xcheck/xcheck.tcl ?-measure 1|0? ?-form short|full? ?-stage pre|post|both? ?-lib DIR? ?-figures FILE? ?-sheet FILE? ?-report FILE? ?-doc 1?"]
     if {[llength [dict get $o args]]} { fail 2 "xcheck: unknown argument '[lindex [dict get $o args] 0]'" }
     foreach k {lib figures sheet} {
         if {![file exists [dict get $o $k]]} { fail 2 "xcheck: -$k [dict get $o $k] does not exist" }
@@ -229,10 +348,13 @@ proc xc::main {argv} {
     lappend rows {*}[xck::sheet_rows $o $stages]
     set bad [lmap r $rows { if {[lindex $r end] eq "agree"} continue; set r }]
     set rep [report $rows]
-    set fh [open [file join [bdir xcheck] report.md] w]; puts -nonewline $fh $rep; close $fh
+    set rf [dict get $o report]
+    file mkdir [file dirname $rf]
+    set fh [open $rf.tmp w]; puts -nonewline $fh $rep; close $fh
+    file rename -force $rf.tmp $rf
     foreach r $bad { puts "  xcheck [lindex $r end]: [lindex $r 0] ([lindex $r 1]): committed [lindex $r 2], independent [lindex $r 3], difference [lindex $r 4], tolerance [lindex $r 5]" }
     if {[dict get $o doc]} { xck::doc $rows $stages }
-    puts "xcheck: [expr {[llength $rows] - [llength $bad]}] of [llength $rows] figures agree ([join $stages { and }]); table in [file join [build_root] xcheck report.md]"
+    puts "xcheck: [expr {[llength $rows] - [llength $bad]}] of [llength $rows] figures agree ([dict get $o form] form, [join $stages { and }]); table in $rf"
     exit [expr {[llength $bad] ? 1 : 0}]
 }
 

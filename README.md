@@ -127,7 +127,7 @@ Other targets, all writing into the git-ignored `build/`:
 | `make cace [D=mir4\|curmon] [SRC=schematic\|rcx\|pex\|both] [FORM=short] [P="params"]` | CACE (PyPI `cace` 2.13.0, installed into `build/venv-cace` by `make cace-venv`, which `make test` also runs) runs `cace/mir4.yaml` and `cace/curmon.yaml` headless on the schematic and on its own extraction of the layout; its datasheets land in `build/cace/<design>/doc/`, and `build/cace/compare.md` puts its figure of every condition beside ours (see "CACE datasheets") |
 | `make cace-yaml` | rewrites `cace/*.yaml` and the generated templates from `spec/curmon.spec` and the benches (`flow/cace_yaml.tcl`) |
 | `make liberty` | `cells/curmon.lib` (tt 27 C 1.2 V), `cells/curmon_ss.lib` (ss -40 C 1.08 V), `cells/curmon_ff.lib` (ff 125 C 1.32 V), measured by ngspice (`flow/liberty.tcl`) |
-| `make xcheck [STAGE=pre\|post\|both] [DOC=1]` | the independent cross-check (in CI): every Liberty entry type of the three views (IREF and ALARM capacitance, leakage, the supply pins' voltages, ALARM's rise/fall transitions and delays against load, `max_capacitance`, `max_transition`) and the figures of every headline row (trip, delay, deglitch, drop, iq, start-up, SET at 0 and 97 % of the trip on the worst drain, Qcrit of the weakest drain) at tt 27 C 1.2 V, ss -40 C 1.08 V and ff 125 C 1.32 V, before and after layout, measured again by decks written for it alone (`xcheck/decks/*.sp`, plain ngspice: they share with the benches only the DUT, xschem's netlist of `cells/curmon.sch` or the reduced R+C netlist, and the kit's models) and held to the committed figure (`cells/*.lib`, `docs/curmon-figures.md`, `docs/curmon.md`'s min/typ/max and worst columns) within the tolerance `xcheck/checks.tcl` states per family; table in `build/xcheck/report.md` (DOC=1: `docs/xcheck.md`) |
+| `make xcheck [FULL=1] [STAGE=pre\|post\|both] [DOC=1]` | the independent cross-check (its short form in CI: typical, ss -40 C 1.08 V and each row's quoted worst; FULL=1 adds ff 125 C 1.32 V and the rest of the post-layout transients): every Liberty entry type of the three views (IREF and ALARM capacitance, leakage, the supply pins' voltages, ALARM's rise/fall transitions and delays against load, `max_capacitance`, `max_transition`) and the figures of every headline row (trip, delay, deglitch, drop, iq, start-up, SET at 0 and 97 % of the trip on the worst drain, Qcrit of the weakest drain) at tt 27 C 1.2 V, ss -40 C 1.08 V and ff 125 C 1.32 V, before and after layout, measured again by decks written for it alone (`xcheck/decks/*.sp`, plain ngspice: they share with the benches only the DUT, xschem's netlist of `cells/curmon.sch` or the reduced R+C netlist, and the kit's models) and held to the committed figure (`cells/*.lib`, `docs/curmon-figures.md`, `docs/curmon.md`'s min/typ/max and worst columns) within the tolerance `xcheck/checks.tcl` states per family; table in `build/xcheck/report.md` (DOC=1: `docs/xcheck.md`) |
 | `make gds [CELL=x]` | the GDS of curmon (or x) in `build/gds/` |
 | `make macro [DOC=1]` | the chip-level integration test: `macro/curmon_chip.v` through librelane 3.0.12 (installed into `build/venv-librelane`) with curmon as a hard macro; report in `build/macro/report.md` (`docs/macro.md` with DOC=1). Not in CI |
 | `make release V=x.y` | tags `vX.Y` only when the list of figures not yet met holds no row but those shown out of reach, the tree is clean and CI passed on this commit; otherwise refuses and names the rows (see "Figures not yet met") |
