@@ -736,6 +736,7 @@ proc ds::docs_links {} {
         curmon-qcrit.md "Critical charge per struck node (flow/qcrit_report.tcl)"
         set-sweep.md "The redundant pair against the single mirror (switch method)"
         curmon-netlist.md "The flat netlist"
+        xcheck.md "Every figure of this sheet and of the Liberty views against an independent simulation (make xcheck)"
     } {
         set p [file join $::root docs $f]
         set when [expr {[file exists $p] ? "" : " (not generated yet)"}]

@@ -23,10 +23,10 @@ namespace eval xck {
         delay    {rel 0.01 abs 0     why "1 -> 40 mA step to ALARM at VDD/2; agreement 0.01 %"}
         drop     {rel 0.01 abs 0.05  why "a DC operating point at 10 mA; agreement 0.01 %"}
         iq       {rel 0.01 abs 0     why "a DC operating point at no load; agreement 0.04 %"}
-        deglitch {rel 0.02 abs 0.5   why "bisection resolution 0.3 ns and the step cap"}
-        startup  {rel 0.05 abs 0.02  why "a settling time into a 1 % band: the last node's slow tail moves it"}
-        set      {rel 0.02 abs 0.2   why "peak of the transient after a 10/50 ps strike (%VDD)"}
-        qcrit    {rel 0.02 abs 2     why "bisection to 1 fC on both sides"}
+        deglitch {rel 0.01 abs 0.3   why "bisection to 0.3 ns on both sides (the bench's 10 steps); agreement 0.005 ns"}
+        startup  {rel 0.02 abs 0.005 why "settling into a 1 % band, 5 ns step cap as the bench's; agreement 0.5 ns"}
+        set      {rel 0.01 abs 0.1   why "peak after a 10/50 ps strike: the decks' strike (two first-order stages) peaks 0.5 % above the bench's PWL; agreement +0.04..+0.06 %VDD"}
+        qcrit    {rel 0    abs 2     why "bisection to 1 fC on both sides; agreement -1 fC (the strike shape above)"}
     }
     # spec row -> {deck key family}
     variable rowdeck {
@@ -377,13 +377,13 @@ proc xck::summary_rows {txt sh chars} {
 
 proc xck::row_of {name src c x t} { return [xc::row $name $src $c $x $t] }
 
-proc xck::doc {rows stages} {
+proc xck::doc {rows stages form} {
     variable tol
     set t "# Every reported figure of curmon against an independent simulation\n\n"
     append t "Written by `make xcheck DOC=1` (xcheck/xcheck.tcl) on [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d}]. "
     append t "The independent decks (xcheck/decks/*.sp) are written for this check alone: they share with the benches and the generators only the device under test "
-    append t "(pre-layout: xschem's netlist of cells/curmon.sch; post-layout: the reduced R+C netlist of the benches) and the kit's models. "
-    append t "Agreement: |independent - committed| <= max(abs, rel x |committed|), per family:\n\n"
+    append t "(pre-layout: xschem's simulation netlist of cells/curmon.sch, the kit symbols' junction areas, its nrd/nrs diffusion squares taken out as the benches' circuit has none; post-layout: the reduced R+C netlist of the benches) and the kit's models. "
+    append t "Form: $form; stages: [join $stages { and }]. Agreement: |independent - committed| <= max(abs, rel x |committed|), per family:\n\n"
     append t "| family | rel | abs | why |\n|---|---:|---:|---|\n"
     dict for {f v} $tol { append t "| $f | [dict get $v rel] | [dict get $v abs] | [dict get $v why] |\n" }
     append t "\n[xc::report $rows]"

@@ -353,7 +353,7 @@ proc xc::main {argv} {
     set fh [open $rf.tmp w]; puts -nonewline $fh $rep; close $fh
     file rename -force $rf.tmp $rf
     foreach r $bad { puts "  xcheck [lindex $r end]: [lindex $r 0] ([lindex $r 1]): committed [lindex $r 2], independent [lindex $r 3], difference [lindex $r 4], tolerance [lindex $r 5]" }
-    if {[dict get $o doc]} { xck::doc $rows $stages }
+    if {[dict get $o doc]} { xck::doc $rows $stages [dict get $o form] }
     puts "xcheck: [expr {[llength $rows] - [llength $bad]}] of [llength $rows] figures agree ([dict get $o form] form, [join $stages { and }]); table in $rf"
     exit [expr {[llength $bad] ? 1 : 0}]
 }

@@ -246,3 +246,4 @@ The reduced netlist held against the full R+C netlist (docs/pexcheck.md, `make p
 - Critical charge per struck node (flow/qcrit_report.tcl): [docs/curmon-qcrit.md](curmon-qcrit.md)
 - The redundant pair against the single mirror (switch method): [docs/set-sweep.md](set-sweep.md)
 - The flat netlist: [docs/curmon-netlist.md](curmon-netlist.md)
+- Every figure of this sheet and of the Liberty views against an independent simulation (make xcheck): [docs/xcheck.md](xcheck.md)
