@@ -4,7 +4,9 @@
 # and its figures, condition by condition, beside our benches' in
 # build/cace/compare.md (flow/cace_compare.tcl).
 #   tclsh flow/cace.tcl ?-design mir4|curmon|all? ?-source schematic|layout|pex|rcx|both?
-#                       ?-p "param ..."? ?-jobs N? ?-form full|short?
+#                       ?-p "param ..."? ?-jobs N? ?-form full|short|ci?
+# -form ci (curmon; tests/t_cace.tcl): trip, drop and delay at one condition
+# each, its datasheet, runs and summary under build/cace/curmon/ci/.
 # -source both: the schematic, then the extracted layout (mir4: rcx, R+C
 # like our post-layout benches; curmon: pex, C only: its R+C netlist of 2000
 # pass fingers takes minutes a transient, too slow for CACE's one process per
@@ -25,21 +27,29 @@ proc cace::bin {} {
     return $b
 }
 
+# The build folder of a design's runs: the CI form's apart (its runs must
+# not stand in for the full form's in flow/cace_compare.tcl).
+proc cace::dir {design form} {
+    if {$form eq "ci" && $design eq "curmon"} { return [bdir cace $design ci] }
+    return [bdir cace $design]
+}
+
 # The datasheet with root at this clone and its build paths at BUILD: a copy
 # under BUILD/cace/<design>/ (CACE changes into root and resolves the rest).
 proc cace::datasheet {design form} {
     set src [file join $::root cace $design.yaml]
-    if {$form eq "short" && $design eq "curmon"} {
-        # the short form: the generator's datasheet with one parameter per short-form point
-        set src [file join [bdir cace $design] ${design}_short_src.yaml]
-        if {[catch {exec tclsh [file join $::root flow cace_yaml.tcl] -short $src 2>@1} out]} { error "short datasheet: $out" }
+    set d [dir $design $form]
+    if {$form ne "full" && $design eq "curmon"} {
+        # short: the generator's datasheet with one parameter per short-form
+        # point; ci: its trip, drop and delay rows at one condition each
+        set src [file join $d ${design}_${form}_src.yaml]
+        if {[catch {exec tclsh [file join $::root flow cace_yaml.tcl] -form $form -out $src 2>@1} out]} { error "$form datasheet: $out" }
     }
     if {![file exists $src]} { error "no datasheet $src" }
     set fh [open $src]; set t [read $fh]; close $fh
     set b [build_root]
     set t [regsub -line {^  root: \.\.$} $t "  root: $::root"]
     set t [regsub -all -line {^(  \w+: )build/} $t "\\1$b/"]
-    set d [bdir cace $design]
     set f [file join $d $design.yaml]
     set fh [open $f w]; puts -nonewline $fh $t; close $fh
     return $f
@@ -78,9 +88,10 @@ proc cace::run {design source params jobs form} {
         # the layout CACE extracts and checks: the GDS of the cell (make gds)
         if {[catch {exec tclsh [file join $::root flow gds.tcl] $design [file join $::root cells] 2>@1} out]} { error "make gds $design: $out" }
     }
-    set log [file join [bdir cace] ${design}_$source.log]
+    set dir [dir $design $form]
+    set log [file join [bdir cace] ${design}_$source[expr {$form eq "ci" ? "_ci" : ""}].log]
     # one runs folder per netlist source: flow/cace_compare.tcl reads the newest of each
-    set cmd [list [bin] $ds --no-progress-bar -s $source -j $jobs --max-runs 3 --run-path [file join [build_root] cace $design runs $source]]
+    set cmd [list [bin] $ds --no-progress-bar -s $source -j $jobs --max-runs 3 --run-path [file join $dir runs $source]]
     if {[llength $params]} { lappend cmd -p {*}$params }
     # CACE's own extraction names curmon's internal nets after subcell ports
     # (X is XMSW/D, REP XPA/R, CMP XCB/D): the SET template's x1.NET strikes
@@ -100,7 +111,7 @@ proc cace::run {design source params jobs form} {
         set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 9}]
     }
     set dt [expr {[clock seconds] - $t0}]
-    set sum [file join [build_root] cace $design doc ${design}_$source.md]
+    set sum [file join $dir doc ${design}_$source.md]
     puts [format "  CACE %-6s %-9s exit %d in %d s (%s)" $design $source $code $dt [expr {$code == 0 ? "every parameter passed" : [lindex {? error "spec failure" unknown cancelled} [expr {min($code,4)}]]}]]
     return [list $code $log $sum $dt]
 }
@@ -110,7 +121,7 @@ set o [cli::parse flow/cace.tcl {
     {-source both {enum {schematic layout pex rcx both}} "netlist source"}
     {-p "" str "CACE parameters (default all)"}
     {-jobs 0 {int 0 64} "CACE jobs (0: the cores this process may use)"}
-    {-form full {enum {full short}} "full: the committed datasheets; short: curmon at the benches' short-form PVT points"}
+    {-form full {enum {full short ci}} "full: the committed datasheets; short: curmon at the benches' short-form PVT points; ci: curmon's trip, drop and delay at one point each"}
 } $argv "tclsh flow/cace.tcl ?-design mir4|curmon|all? ?-source ...? ?-p params? ?-jobs N?"]
 check_env {magic netgen xschem ngspice}
 if {[catch {cace::bin} err]} { fail 2 $err }

@@ -7,6 +7,7 @@
 # cace/templates/curmon_set.sch is written here too (its charge pulse is
 # irc::set_dexp_lines'). Nothing in the output is typed twice.
 #   tclsh flow/cace_yaml.tcl ?-check 1?   write; or compare and exit 1 if stale
+#   tclsh flow/cace_yaml.tcl -form short|ci -out FILE   one curmon form, under build/
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib flowlib.tcl]
 source [file join $root bench lib.tcl]
@@ -14,8 +15,15 @@ foreach b {ratio trip delay deglitch drop iq set} { source [file join $root benc
 
 namespace eval cy {
     # full: the benches' full-form PVT per row (the committed datasheets); short:
-    # the short form's points (a datasheet under build/ for a quicker run)
+    # the short form's points (a datasheet under build/ for a quicker run); ci:
+    # the rows of ci_points alone, one condition each (tests/t_cace.tcl)
     variable form full
+    # The CI form: trip, drop and delay at the typical point of each row's
+    # lists (the drop's rows are at 1.08 V). Written under build/ at each run,
+    # not committed: it is a selection of curmon.yaml's rows, so a second
+    # committed file would only be one more to keep current. One condition a
+    # row keeps CACE's schematic run to about a minute on 2 cores.
+    variable ci_points {pass_drop {tt 27 1.08} trip_threshold {tt 27 1.2} trip_delay {tt 27 1.2}}
     # how many of the worst struck drains of the set bench CACE strikes
     variable nstrikes 4
     # the benches' full-form PVT (cmb::pvt full's defaults)
@@ -67,9 +75,11 @@ proc cy::spec_block {spec id unit} {
 
 # A parameter; in the short form (cy::form short) a parameter over more than
 # five PVT points becomes one parameter per point of the benches' short form
-# (cmb::short_pvt) that its lists hold, named ID_sK.
+# (cmb::short_pvt) that its lists hold, named ID_sK. In the CI form a row of
+# ci_points is kept at its one point (under its own name), any other left out.
 proc cy::param {spec id unit template conds {extra_results {}}} {
     variable form
+    if {$form eq "ci"} { return [param_ci $spec $id $unit $template $conds $extra_results] }
     set n 1
     foreach k {corner temperature vdd} { set n [expr {$n * [llength [dict get $conds $k enumerate]]}] }
     if {$form ne "short" || $n <= 5} { return [param1 $id $spec $id $unit $template $conds $extra_results] }
@@ -82,6 +92,16 @@ proc cy::param {spec id unit template conds {extra_results {}}} {
         append t [param1 ${id}_s$k $spec $id $unit $template $cc $extra_results]
     }
     return $t
+}
+proc cy::param_ci {spec id unit template conds extra_results} {
+    variable ci_points
+    if {![dict exists $ci_points $id]} { return "" }
+    lassign [dict get $ci_points $id] c T v
+    if {$c ni [dict get $conds corner enumerate] || $T ni [dict get $conds temperature enumerate] || $v ni [dict get $conds vdd enumerate]} {
+        error "CI point $c $T C $v V of $id is not in its datasheet's conditions"
+    }
+    set cc [dict merge $conds [dict create corner [dict create enumerate $c] temperature [dict create enumerate $T] vdd [dict create enumerate $v]]]
+    return [param1 $id $spec $id $unit $template $cc $extra_results]
 }
 proc cy::param1 {pname spec id unit template conds extra_results} {
     set t "  $pname:\n    description: [q [dict get $spec $id desc]]\n    display: [q $pname]\n"
@@ -104,7 +124,8 @@ proc cy::layout_params {area_spec} {
 }
 
 proc cy::head {name desc pins defaults} {
-    set t "# cace/$name.yaml: the CACE datasheet of $name, written by flow/cace_yaml.tcl from\n"
+    set f [expr {$cy::form eq "full" ? "cace/$name.yaml" : "the $cy::form form ($name.yaml's rows, flow/cace_yaml.tcl -form $cy::form)"}]
+    set t "# $f: the CACE datasheet of $name, written by flow/cace_yaml.tcl from\n"
     append t "# spec/curmon.spec and the benches (make cace-yaml); do not edit by hand.\n"
     append t "# Run by make cace (flow/cace.tcl), which points root and the build paths at this clone.\n"
     append t "name: $name\ndescription: [q $desc]\nPDK: sky130A\ncace_format: 5.2\n"
@@ -116,7 +137,10 @@ proc cy::head {name desc pins defaults} {
     # symbol's (VDD_IN VDD_OUT VSS IREF ALARM): the template then tied IREF to VSS
     # (pass_drop 1.54 V measured so)
     append t "paths:\n  root: ..\n  schematic: cells\n  layout: build/gds\n"
-    append t "  netlist: build/cace/$name/netlist\n  documentation: build/cace/$name/doc\n  templates: cace/templates\n  runs: build/cace/$name/runs\n"
+    # the CI form's datasheets and runs in their own folder: a CI run must not
+    # stand in for the full run's figures (flow/cace_compare.tcl reads the newest)
+    set d [expr {$cy::form eq "ci" ? "build/cace/$name/ci" : "build/cace/$name"}]
+    append t "  netlist: build/cace/$name/netlist\n  documentation: $d/doc\n  templates: cace/templates\n  runs: $d/runs\n"
     append t "pins:\n"
     foreach {p d} $pins { append t "  $p:\n"; dict for {k v} $d { append t "    $k: [q $v]\n" } }
     append t "default_conditions:\n"
@@ -305,6 +329,8 @@ proc cy::curmon {} {
         wlo [dict create enumerate $dglb::lo0] whi [dict create enumerate $dglb::hi0] nbis [dict create enumerate $dglb::nbis]]]]
     # iq: no load
     append t [param $spec iq µA curmon_iq.sch $full]
+    # the CI form: no SET row (its strikes need the set bench) and no layout
+    if {$cy::form eq "ci"} { return $t }
     # set_immunity: the worst drains of the set bench, tt/ss 27 C 1.08 V, 10 mA
     set sl [strikes $cy::nstrikes $dut]
     append t "  # strikes (worst first): [join [lmap {s l} $sl {set l}] {; }]\n"
@@ -424,13 +450,16 @@ proc cy::write_or_check {path text check} {
 }
 
 set o [cli::parse flow/cace_yaml.tcl {{-check 0 {enum {0 1}} "compare instead of writing"}
-    {-short "" str "write only the short-form curmon datasheet to this file"}} $argv "tclsh flow/cace_yaml.tcl ?-check 1? ?-short FILE?"]
+    {-form full {enum {full short ci}} "full: the committed datasheets; short or ci: curmon's datasheet of that form alone, to -out"}
+    {-out "" str "the file of the -form short|ci datasheet"}} $argv "tclsh flow/cace_yaml.tcl ?-check 1? | -form short|ci -out FILE"]
 set bad 0
-if {[dict get $o short] ne ""} {
-    set cy::form short
+if {[dict get $o form] ne "full"} {
+    if {[dict get $o out] eq ""} { fail 2 "cace_yaml: -form [dict get $o form] needs -out FILE" }
+    set cy::form [dict get $o form]
     if {[catch {cy::curmon} t]} { fail 1 "cace_yaml: $t" }
-    exit [cy::write_or_check [dict get $o short] $t 0]
+    exit [cy::write_or_check [dict get $o out] $t 0]
 }
+if {[dict get $o out] ne ""} { fail 2 "cace_yaml: -out is for -form short|ci only (the full form writes cace/)" }
 if {[catch {
     set texts [list [file join $root cace mir4.yaml] [cy::mir4] \
                     [file join $root cace curmon.yaml] [cy::curmon]]
