@@ -10,6 +10,28 @@ datasheet's header read it. A release is tagged `vX.Y` by `make release V=X.Y`
 Not releasable yet: `make release V=0.2` refuses while `spec/unmet.tsv` lists
 the brief's unbuilt features (issues 15, 16, 17).
 
+- Every reported figure checked by an independent simulation (issue 25):
+  `make xcheck` (in CI, `t_xcheck`) re-measures every Liberty entry type of the
+  three views and the figures of every headline row (trip, delay, deglitch,
+  drop, iq, start-up, SET on the worst drain at 0 and 97 % of the trip, Qcrit
+  of the weakest drain) at typical, ss -40 C 1.08 V (FULL=1: also ff 125 C
+  1.32 V) and each row's quoted worst, before and after layout, with
+  hand-written ngspice decks (`xcheck/decks/`) that share only the DUT and
+  the models, and holds each committed figure to it within a stated
+  tolerance: 168 of 168 agree. A halved capacitance, swapped rise/fall
+  measurements, min written as `max_transition` or a flipped sign planted in
+  `flow/liberty.tcl`, and min/max swapped in `flow/datasheet.tcl`, each make
+  it fail. The Liberty views' IREF capacitance was negative (AC on the
+  sinking source): now +0.4622 / +0.3313 / +0.5466 pF from an AC current
+  into the pin, ALARM's capacitance (0.209 pF) added, `flow/macro_lib.tcl`
+  reads both from the views. The datasheet quotes the extreme over every
+  stage and form with its condition (SET 10.7 %VDD, Qcrit 125 / 94 fC,
+  deglitch 37.68 ns, all on the schematic), checks min <= typ <= max, names
+  a typical figure's supply when it is not 1.20 V, and labels its pexcheck
+  table by netlist (`make pexcheck` re-run: it now agrees with the sheet's
+  post-layout figures). CACE holds curmon's trip, drop and delay to our
+  benches in CI.
+
 - Every gate fails just past its limit (issue 24): each spec row (both kits)
   one %.6g step past each limit FAILs and passes at it, the margin boundary
   PASSes and one step short is SHORT (`t_spec_edge`, `tests/cases/spec/edge.res`);
