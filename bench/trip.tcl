@@ -1,8 +1,13 @@
 # make bench B=trip [FULL=1]: the over-current trip threshold of curmon.
 # A slow load ramp (Iload 2 -> 28 mA over 65 us, 0.4 mA/us, from 2 mA so a
-# threshold far below the window is still measured: the ~0.1 us
-# alarm delay moves the figure by < 0.05 mA) from VDD_OUT; the figure is the
-# load current at which ALARM crosses VDD/2 (trip_threshold, mA).
+# threshold far below the window is still measured) from VDD_OUT; the figure
+# is the load current at which ALARM crosses VDD/2 (trip_threshold, mA).
+# It is not the static threshold: near it the comparators' overdrive is small
+# and ALARM lags the ramp by 0.5..0.9 us, so the figure reads above the DC
+# sweep's (measured at tt 27 C 1.2 V for issue 25: 20.196 against 19.997 mA
+# on the schematic, 18.88 against 18.53 mA on the R+C netlist; the lag
+# scales with the ramp rate: +0.23 / +0.07 / +0.02 mA at 0.44 / 0.13 /
+# 0.03 mA/us). The ramp's figure is the one reported and held to the window.
 # short: tt 27 C 1.2 V plus the extreme combinations (cmb::short_pvt);
 # full: tt/ss/ff/sf/fs x -40/27/125 C x 1.08/1.2/1.32 V; fault (the
 # planted-fault suite's form, flow/faults.tcl): tt 27 C 1.2 V. Step cap 100 ns
