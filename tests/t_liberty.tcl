@@ -72,17 +72,19 @@ set rc [catch {exec tclsh [file join $::root flow liberty.tcl] -check 1 2>@1} ou
 check lib_current [expr {!$rc && [regexp -all {up to date} $out] == 3}] [string range $out end-400 end]
 # and that comparison sees a changed curmon: ALARM's pull-up twice as wide. The
 # netlist goes in through IRC_NETLIST under the same file name (the views' header
-# names it); the unchanged netlist that way must still be "up to date" (control)
+# names it); the unchanged netlist that way must still be "up to date" (control).
+# Both at tt alone (-corners tt): the three corners are one deck each, the
+# full check above covers them
 proc lib_check_with {tag net} {
     set d [bdir test liberty $tag]
     set f [file join $d curmon.spice]
     set fh [open $f w]; puts $fh $net; close $fh
-    set rc [catch {exec env IRC_NETLIST=$f tclsh [file join $::root flow liberty.tcl] -check 1 2>@1} out]
+    set rc [catch {exec env IRC_NETLIST=$f tclsh [file join $::root flow liberty.tcl] -check 1 -corners tt 2>@1} out]
     return [list $rc $out]
 }
 set fh [open [file join $::root cells curmon.spice]]; set net0 [read $fh]; close $fh
 lassign [lib_check_with same $net0] rc out
-check lib_current_control [expr {!$rc && [regexp -all {up to date} $out] == 3}] [string range $out end-300 end]
+check lib_current_control [expr {!$rc && [regexp -all {up to date} $out] == 1}] [string range $out end-300 end]
 # ALARM's pullup widened 2x (its width from the design, irc::curmon_params out_wp)
 set wp [dict get [irc::curmon_params] out_wp]
 set n [regsub -line "^(XMPO .* W=)[string map {. \\.} $wp]( .*)\$" $net0 "\\1[expr {2 * $wp}]\\2" net1]
