@@ -165,7 +165,8 @@ proc xck::worst_drain {figs row prefix stage} {
 # The figure checks: {row cond stage} for each spec row at typical and the
 # extremes, pre (the schematic) and post (the R+C layout). FORM short (CI)
 # keeps typical and ss -40 C 1.08 V before layout, typical after it, and
-# each row's quoted worst where it is measured; full adds ff 125 C 1.32 V,
+# each row's quoted worst (the datasheet's opening figures: trip 17.8 mA fs
+# 125 C after layout, delay 145.8 ns fs, drop 48.63 mV sf -40 C, ...); full adds ff 125 C 1.32 V,
 # ss after layout and the post-layout deglitch, start-up and Qcrit (the
 # transients on the R+C netlist, 15..32 s each).
 proc xck::fig_plan {figs stages form} {
@@ -199,7 +200,34 @@ proc xck::fig_plan {figs stages form} {
     }
     lappend plan [list qcrit_trip97 [lindex [worst_drain $figs qcrit_trip97 fs_125C_1.32V pre] 0] pre {short full}]
     lappend plan [list qcrit_10mA [lindex [worst_drain $figs qcrit_10mA $tt post] 0] post full]
+    # the figure the datasheet quotes for each row (its extreme over every
+    # stage and form, on its limit's side), where a deck can reach it: not a
+    # Monte Carlo run, not the 100 us ramp's start-up
+    lassign [spec::load_all [file join $::root spec]] spec
+    foreach row [dict keys $xck::rowdeck] {
+        foreach w [quoted_worst $figs $row [dict get $spec $row kind]] {
+            lassign $w cond stage
+            if {[string match *_mm* $cond] || [string match *_slow $cond]} continue
+            set i [lsearch -exact [lmap p $plan {lrange $p 0 2}] [list $row $cond $stage]]
+            if {$i >= 0} { lset plan $i 3 {short full}; continue }
+            lappend plan [list $row $cond $stage {short full}]
+        }
+    }
     return [lmap p $plan { if {[lindex $p 2] ni $stages || $form ni [lindex $p 3]} continue; lrange $p 0 2 }]
+}
+
+# The record's extreme figure(s) of ROW on its limit's side (max rows: the
+# largest; min rows: the smallest; window rows: both): {cond stage} each.
+proc xck::quoted_worst {figs row kind} {
+    set out {}
+    foreach side [dict get {max {max} min {min} window {min max}} $kind] {
+        set best ""; set bv ""
+        dict for {cs v} [dict get $figs $row] {
+            if {$bv eq "" || ($side eq "max" ? $v > $bv : $v < $bv)} { set bv $v; set best $cs }
+        }
+        if {$best ne ""} { lappend out $best }
+    }
+    return $out
 }
 
 # The run that re-measures figure ROW at COND on STAGE: {tag key}

@@ -134,34 +134,40 @@ Written by `make xcheck DOC=1` (xcheck/xcheck.tcl) on 2026-12-17. The independen
 | qcrit_trip97 ss_-40C_1.08V_ALARM_p pre | curmon-figures.md | 125 | 124 | -1 | 2 | agree |
 | qcrit_trip97 fs_125C_1.32V_IREF_p pre | curmon-figures.md | 94 | 93 | -1 | 2 | agree |
 | qcrit_10mA tt_27C_1.20V_ALARM_p post | curmon-figures.md | 173 | 172 | -1 | 2 | agree |
+| trip_threshold fs_125C_1.32V post | curmon-figures.md | 17.8 | 17.802 | 0.002 | 0.178 | agree |
+| trip_delay fs_125C_1.32V post | curmon-figures.md | 145.8 | 145.848 | 0.048 | 1.458 | agree |
+| pass_drop sf_-40C_1.08V post | curmon-figures.md | 48.63 | 48.6309 | 0.0009 | 0.4863 | agree |
+| iq fs_125C_1.32V pre | curmon-figures.md | 12.01 | 12.0099 | -0.0001 | 0.1201 | agree |
+| deglitch sf_-40C_1.08V pre | curmon-figures.md | 37.68 | 37.6797 | -0.0003 | 0.3768 | agree |
+| startup_time sf_-40C_1.08V_fast post | curmon-figures.md | 0.732 | 0.732191 | 0.000191 | 0.01464 | agree |
 | curmon.md trip_threshold min <= typ <= max | curmon.md Characteristics | 17.8 / 18.88 / 23.23 | - | - | - | agree |
-| curmon.md trip_threshold independent figures inside min..max | curmon.md Characteristics | 17.8 .. 23.23 | 18.8789 .. 20.6019 (5) | - | - | agree |
+| curmon.md trip_threshold independent figures inside min..max | curmon.md Characteristics | 17.8 .. 23.23 | 17.802 .. 20.6019 (6) | - | - | agree |
 | curmon.md trip_threshold typ (tt_27C_1.20V post) | curmon.md Characteristics | 18.88 | 18.8789 | -0.0011 | 0.1888 | agree |
 | curmon.md trip_delay min <= typ <= max | curmon.md Characteristics | 85.7 / 131 / 145.8 | - | - | - | agree |
-| curmon.md trip_delay independent figures inside min..max | curmon.md Characteristics | 85.7 .. 145.8 | 92.6389 .. 131.992 (5) | - | - | agree |
+| curmon.md trip_delay independent figures inside min..max | curmon.md Characteristics | 85.7 .. 145.8 | 92.6389 .. 145.848 (6) | - | - | agree |
 | curmon.md trip_delay typ (tt_27C_1.20V post) | curmon.md Characteristics | 131 | 131.011 | 0.011 | 1.31 | agree |
 | curmon.md trip_delay pre-layout worst no kinder than the independent figures | curmon.md Specification | 107.4 | 104.407 | - | 1.074 | agree |
-| curmon.md trip_delay post-layout worst no kinder than the independent figures | curmon.md Specification | 145.8 | 131.992 | - | 1.458 | agree |
+| curmon.md trip_delay post-layout worst no kinder than the independent figures | curmon.md Specification | 145.8 | 145.848 | - | 1.458 | agree |
 | curmon.md pass_drop min <= typ <= max | curmon.md Characteristics | 25.9 / 40.69 / 48.63 | - | - | - | agree |
-| curmon.md pass_drop independent figures inside min..max | curmon.md Characteristics | 25.9 .. 48.63 | 32.5386 .. 46.3565 (4) | - | - | agree |
+| curmon.md pass_drop independent figures inside min..max | curmon.md Characteristics | 25.9 .. 48.63 | 32.5386 .. 48.6309 (5) | - | - | agree |
 | curmon.md pass_drop typ (tt_27C_1.08V post) | curmon.md Characteristics | 40.69 | 40.6891 | -0.0009 | 0.4069 | agree |
 | curmon.md pass_drop pre-layout worst no kinder than the independent figures | curmon.md Specification | 40.25 | 38.0504 | - | 0.4025 | agree |
-| curmon.md pass_drop post-layout worst no kinder than the independent figures | curmon.md Specification | 48.63 | 46.3565 | - | 0.4863 | agree |
+| curmon.md pass_drop post-layout worst no kinder than the independent figures | curmon.md Specification | 48.63 | 48.6309 | - | 0.4863 | agree |
 | curmon.md iq min <= typ <= max | curmon.md Characteristics | 10.51 / 11.33 / 12.01 | - | - | - | agree |
-| curmon.md iq independent figures inside min..max | curmon.md Characteristics | 10.51 .. 12.01 | 10.5841 .. 11.9475 (5) | - | - | agree |
+| curmon.md iq independent figures inside min..max | curmon.md Characteristics | 10.51 .. 12.01 | 10.5841 .. 12.0099 (6) | - | - | agree |
 | curmon.md iq typ (tt_27C_1.20V pre) | curmon.md Characteristics | 11.33 | 11.326 | -0.004 | 0.1133 | agree |
-| curmon.md iq pre-layout worst no kinder than the independent figures | curmon.md Specification | 12.01 | 11.9475 | - | 0.1201 | agree |
+| curmon.md iq pre-layout worst no kinder than the independent figures | curmon.md Specification | 12.01 | 12.0099 | - | 0.1201 | agree |
 | curmon.md iq post-layout worst no kinder than the independent figures | curmon.md Specification | 11.98 | 11.2975 | - | 0.1198 | agree |
 | curmon.md deglitch min <= typ <= max | curmon.md Characteristics | 37.68 / 61.47 / 107.4 | - | - | - | agree |
-| curmon.md deglitch independent figures inside min..max | curmon.md Characteristics | 37.68 .. 107.4 | 40.6875 .. 78.9688 (5) | - | - | agree |
+| curmon.md deglitch independent figures inside min..max | curmon.md Characteristics | 37.68 .. 107.4 | 37.6797 .. 78.9688 (6) | - | - | agree |
 | curmon.md deglitch typ (tt_27C_1.20V pre) | curmon.md Characteristics | 61.47 | 61.4688 | -0.0012 | 0.6147 | agree |
-| curmon.md deglitch pre-layout worst no kinder than the independent figures | curmon.md Specification | 37.68 | 40.6875 | - | 0.3768 | agree |
+| curmon.md deglitch pre-layout worst no kinder than the independent figures | curmon.md Specification | 37.68 | 37.6797 | - | 0.3768 | agree |
 | curmon.md deglitch post-layout worst no kinder than the independent figures | curmon.md Specification | 47.25 | 54.0859 | - | 0.4725 | agree |
 | curmon.md startup_time min <= typ <= max | curmon.md Characteristics | 0 / 0.502 / 0.732 | - | - | - | agree |
-| curmon.md startup_time independent figures inside min..max | curmon.md Characteristics | 0 .. 0.732 | 0.3175 .. 0.6825 (4) | - | - | agree |
+| curmon.md startup_time independent figures inside min..max | curmon.md Characteristics | 0 .. 0.732 | 0.3175 .. 0.732191 (5) | - | - | agree |
 | curmon.md startup_time typ (tt_27C_1.20V_fast post) | curmon.md Characteristics | 0.502 | 0.5025 | 0.0005 | 0.01004 | agree |
 | curmon.md startup_time pre-layout worst no kinder than the independent figures | curmon.md Specification | 0.698 | 0.6825 | - | 0.01396 | agree |
-| curmon.md startup_time post-layout worst no kinder than the independent figures | curmon.md Specification | 0.732 | 0.5025 | - | 0.01464 | agree |
+| curmon.md startup_time post-layout worst no kinder than the independent figures | curmon.md Specification | 0.732 | 0.732191 | - | 0.01464 | agree |
 | curmon.md set_immunity min <= typ <= max | curmon.md Characteristics | 0 / 10.29 / 10.7 | - | - | - | agree |
 | curmon.md set_immunity independent figures inside min..max | curmon.md Characteristics | 0 .. 10.7 | 8.32903 .. 10.7488 (8) | - | - | agree |
 | curmon.md set_immunity typ (tt_27C_1.08V_load00_ALARM_p pre) | curmon.md Characteristics | 10.29 | 10.3399 | 0.0499 | 0.1029 | agree |
