@@ -8,8 +8,9 @@
 #                                                   typical and worst columns
 # The decks share with the benches only the device under test and the kit's
 # models: the schematic is netlisted here by xschem from cells/curmon.sch
-# (the kit symbols' junction and diffusion expressions; the benches simulate
-# the package's own SPICE view with junctions added by bench/curmon_lib.tcl),
+# (the kit symbols' junction expressions, their diffusion squares taken out:
+# xc::dut_pre says why; the benches simulate the package's own SPICE view
+# with junctions added by bench/curmon_lib.tcl),
 # the layout is the reduced R+C netlist the post-layout benches simulate
 # (lib/tools.tcl pex_netlist). No bench or generator code builds a deck here:
 # the runner only puts the kit's .lib line and the DUT in front of each deck
