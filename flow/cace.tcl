@@ -135,7 +135,7 @@ foreach d $designs {
     if {$srcs eq "both"} { set srcs [list schematic [dict get $cace::layout_source $d]] }
     foreach s $srcs {
         lassign [cace::run $d $s [dict get $o p] $jobs [dict get $o form]] code log sum dt
-        lappend times "$d $s $dt s exit $code"
+        lappend times "$d $s $dt s exit $code jobs $jobs form [dict get $o form]"
         if {$code != 0} {
             set bad 1
             puts "  log: $log"
@@ -145,6 +145,6 @@ foreach d $designs {
     }
 }
 set fh [open [file join [bdir cace] times.txt] a]
-foreach t $times { puts $fh "[clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ] $t jobs $jobs" }
+foreach t $times { puts $fh "[clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ] $t" }
 close $fh
 exit $bad

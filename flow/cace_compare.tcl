@@ -29,7 +29,8 @@ namespace eval cmp {
     # extraction. Units: the row's (%, mV, mA, ns, uA, %VDD). Measured on mir4: the
     # differences were <= 0.0035 %-points on every row, schematic and R+C.
     # pass_drop: 3 mV flat (the 5 % term is below it up to 60 mV). CACE's drop is
-    # 1.9..2.4 mV above ours on every condition, a known cause: xschem's netlist
+    # 1.92..1.99 mV above ours on every condition compared (2.3..2.4 on the design
+    # before), a known cause: xschem's netlist
     # gives every device the kit symbol's nrd = nrs = 0.29/W diffusion squares,
     # our bench's netlist none; our tt 27 C 1.08 V deck with them on the pass
     # device gives 34.4694 mV, CACE's figure to the digit (ours 32.5386). 3 mV
@@ -196,24 +197,27 @@ proc cmp::markdown {} {
 
 set ::cmp::version [expr {[file exists [file join [build_root] venv-cace]] ? [lindex [glob -nocomplain -tails -directory [file join [build_root] venv-cace] .cace-*] 0] : "?"}]
 set ::cmp::version [string range $::cmp::version 6 end]
-# The newest successful run of each design and source (build/cace/times.txt).
+# The newest successful run of each design, source and form (build/cace/times.txt;
+# a line without a form is of the full form, written before forms were logged).
 proc cmp::times {} {
     set f [file join [build_root] cace times.txt]
     if {![file exists $f]} { return "" }
     set last [dict create]
     set fh [open $f]
     foreach l [split [read $fh] \n] {
-        if {[regexp {^(\S+) (\S+) (\S+) (\d+) s exit 0 jobs (\d+)} $l -> when d src sec jobs]} { dict set last "$d $src" [list $when $sec $jobs] }
+        if {[regexp {^(\S+) (\S+) (\S+) (\d+) s exit 0 jobs (\d+)(?: form (\S+))?} $l -> when d src sec jobs form]} {
+            dict set last "$d $src [expr {$form eq "" ? "full" : $form}]" [list $when $sec $jobs]
+        }
     }
     close $fh
-    set t "## CACE run times (newest passing run of each)\n\n| design | netlist source | s | jobs | when |\n|---|---|---:|---:|---|\n"
-    dict for {k v} $last { lassign $k d src; lassign $v when sec jobs; append t "| $d | $src | $sec | $jobs | $when |\n" }
-    return "$t\nOne shared core (taskset), the machine's load average 12..44 at the time.\n\n"
+    set t "## CACE run times (newest passing run of each)\n\n| design | netlist source | form | s | jobs | when |\n|---|---|---|---:|---:|---|\n"
+    dict for {k v} $last { lassign $k d src form; lassign $v when sec jobs; append t "| $d | $src | $form | $sec | $jobs | $when |\n" }
+    return "$t\nCores pinned with taskset, as many as the jobs column, on a machine shared with other work.\n\n"
 }
 
 # What the comparison below shows that needs saying.
 proc cmp::notes {} {
-    return "## Notes\n\n- pass_drop: CACE is about 2 mV above our bench on every condition (1.93 mV at tt 27 C 1.08 V), inside the row's stated tolerance of 3 mV, which is set for it (flow/cace_compare.tcl cmp::tol). Cause, measured: xschem's simulation netlist carries the kit symbols' nrd = nrs = 0.29/W diffusion squares on every device, our bench's netlist (bench/curmon_lib.tcl cmb::dut) adds ad/as/pd/ps but no nrd/nrs; the bench's tt 27 C deck with nrd = nrs = 0.29/1.4 added on the pass device gives 34.4694 mV, CACE's figure to the digit (ours 32.5386). Both are far below the 60 mV limit; the post-layout figure (R+C extraction) is the sign-off one.\n- trip_delay: CACE is 1.7 ns below ours at tt 27 C 1.2 V (92.09 against 93.83 ns), the same cause: the delay deck with nrd = nrs = 0.29/W on every device gives 92.0929 ns, CACE's figure.\n- CI (tests/t_cace.tcl, make test): curmon's CI form (flow/cace_yaml.tcl -form ci, flow/cace.tcl -form ci: trip_threshold and trip_delay at tt 27 C 1.2 V, pass_drop at tt 27 C 1.08 V; runs under build/cace/curmon/ci/) on the schematic, held to the benches' figures of the same run, about 15 s of CACE; mir4's three rows likewise.\n- curmon on CACE's extracted layout: CACE's pex is C-only (no metal resistance); SET is not run there (its extraction renames curmon's internal nets); only the benches' short-form PVT points were run (FORM=short).\n\n"
+    return "## Notes\n\n- pass_drop: CACE is 1.92..1.99 mV above our bench on every condition compared (1.93 mV at tt 27 C 1.08 V), inside the row's stated tolerance of 3 mV, which is set for it (flow/cace_compare.tcl cmp::tol). Cause, measured: xschem's simulation netlist carries the kit symbols' nrd = nrs = 0.29/W diffusion squares on every device, our bench's netlist (bench/curmon_lib.tcl cmb::dut) adds ad/as/pd/ps but no nrd/nrs; the bench's tt 27 C deck with nrd = nrs = 0.29/1.4 added on the pass device gives 34.4694 mV, CACE's figure to the digit (ours 32.5386). Both are far below the 60 mV limit; the post-layout figure (R+C extraction) is the sign-off one.\n- trip_delay: CACE is 0.6..2.5 ns below ours, inside the tolerance; the same cause, measured at tt 27 C 1.2 V: 92.09 against 93.83 ns, and the delay deck with nrd = nrs = 0.29/W on every device gives 92.0929 ns, CACE's figure. deglitch: 0.3..2.5 ns below ours, inside its tolerance (not traced; likely the same).\n- CI (tests/t_cace.tcl, make test): curmon's CI form (flow/cace_yaml.tcl -form ci, flow/cace.tcl -form ci: trip_threshold and trip_delay at tt 27 C 1.2 V, pass_drop at tt 27 C 1.08 V; runs under build/cace/curmon/ci/) on the schematic, held to the benches' figures of the same run: 10..21 s of CACE on 2 cores (13..21 s on one); mir4's three rows likewise.\n- curmon on CACE's extracted layout: CACE's pex is C-only (no metal resistance); SET is not run there (its extraction renames curmon's internal nets); only the benches' short-form PVT points are run (FORM=short). On today's layout that run fails (2026-12-17, 2 cores, 3144 s): CACE's pex netlist holds 30 negative capacitances (C126 VDD_OUT VSS -92.7 fF, down to -95.6 fF) and a node ngspice calls singular (x1.xref/x1/xa3/a_462_0#); the operating point fails gmin and source stepping, so iq reads 298 uA at tt and -77..-118 uA elsewhere; trip_delay at ss and sf -40 C 1.08 V stops with timestep too small 0.26..0.31 ns after the load step; deglitch at ss -40 C 1.08 V was stopped after 43 min. The rest passed: trip 19.28..20.83 mA, drop 38.1 and 40.3 mV, delay 136..154 ns, deglitch 50..118 ns. CACE wrote no datasheet for it, so no pex summary is above; our post-layout figures come from our own R+C extraction, not this netlist.\n\n"
 }
 
 # CACE's own summaries (build/cace/<design>/doc/<design>_<source>.md, its

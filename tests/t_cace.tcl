@@ -5,7 +5,8 @@
 # trip_delay at one condition each, flow/cace_yaml.tcl -form ci). The datasheets
 # are what flow/cace_yaml.tcl writes from the spec and benches. A missing CACE or
 # venv is a FAIL (make test installs it with make cace-venv). The full run is
-# make cace. At most 2 cores (-jobs 2): the curmon part is about a minute.
+# make cace. At most 2 cores (-jobs 2): CACE's curmon part takes 10..21 s, plus
+# about 35 s for our trip, drop and delay when this run's t_benches wrote none.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::root lib flowlib.tcl]
 set cace [file join [build_root] venv-cace bin cace]
