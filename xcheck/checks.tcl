@@ -143,9 +143,8 @@ proc xck::fig {figs row cond stage} {
 
 # The drain group a figure's condition names (..._ALARM_p) -> {net pol}
 proc xck::drain {cond} {
-    if {![regexp {_([A-Za-z0-9_]+?)_([np])$} [regsub {^[a-z]+_-?\d+C_[\d.]+V(_load\d+)?} $cond ""] -> net pol]} {
-        if {![regexp {^_?([A-Za-z0-9_]+)_([np])$} [regsub {^[a-z]+_-?\d+C_[\d.]+V(_load\d+)?} $cond ""] -> net pol]} { error "xcheck: no drain in '$cond'" }
-    }
+    set rest [regsub {^[a-z]+_-?\d+C_[\d.]+V(_load\d+)?} $cond ""]
+    if {![regexp {^_([A-Za-z0-9_]+)_([np])$} $rest -> net pol]} { error "xcheck: no drain in '$cond'" }
     return [list $net $pol]
 }
 
@@ -316,16 +315,6 @@ proc xck::quoted {why} {
     return [list [format "%s_%sC_%.2fV%s" $c $T $V $tail] $st]
 }
 
-# The stage of the committed figure V of ROW at COND: the record's stage
-# holding that value ("" when neither does).
-proc xck::stage_of {figs row cond v} {
-    foreach st {post pre} {
-        set f [fig $figs $row $cond $st]
-        if {$f ne "" && abs($f - $v) <= 1e-9 + 1e-3 * abs($v)} { return $st }
-    }
-    return ""
-}
-
 # The datasheet's min, typ, max and worst columns against the independent
 # figures of each row: min <= typ <= max; every independent figure inside
 # [min, max] (with the row's tolerance); the typical figure equal to the
@@ -366,7 +355,7 @@ proc xck::sheet_rows {o stages} {
         if {$ty ne ""} {
             lassign [quoted $tyw] tc st
             set hit [lsearch -inline -index 0 [lmap x $xs { if {[lindex $x 1] ne $st} continue; set x }] $tc]
-            if {$hit ne ""} { lappend out [row_of "$sh $row typ ($tc $st)" "$sh Characteristics" $ty [lindex $hit 2] $t] }
+            if {$hit ne ""} { lappend out [xc::row "$sh $row typ ($tc $st)" "$sh Characteristics" $ty [lindex $hit 2] $t] }
         }
         # the worst of each stage (Specification and verdicts: pre, post)
         if {![dict exists $specs $row]} continue
@@ -402,8 +391,6 @@ proc xck::summary_rows {txt sh chars} {
     if {![llength $out]} { lappend out [list "$sh opening paragraph" $sh "no quoted figure" - - - "NO FIGURE"] }
     return $out
 }
-
-proc xck::row_of {name src c x t} { return [xc::row $name $src $c $x $t] }
 
 proc xck::doc {rows stages form} {
     variable tol
